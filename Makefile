@@ -4,7 +4,7 @@ VENV_PYTHON := $(VENV)/bin/python
 TABLES := build/tables
 CORNER ?= tt
 
-.PHONY: setup tables sizes wake test signoff pending clean
+.PHONY: setup tables sizes wake spread-groups spread-long crossings layout layout-plot test signoff pending clean
 
 # SET-UP
 setup: $(VENV)/done
@@ -27,6 +27,29 @@ sizes: $(TABLES)/done
 wake: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/armgap.toml wake --corner $(CORNER)
 
+# SPREAD BY DEVICE GROUP
+spread-groups: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV_PYTHON) -m armgap.spread_groups --seed 0 --samples 30 -j 3
+
+# LONG MISMATCH RUN
+# 200 samples put the spread within about 5 % of its sigma, against about 13 % for the 30 of the row.
+spread-long: setup layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/armgap.toml wake --corner tt --samples 200 -j 6 --out build/spread_long
+
+# CORNERS OUTSIDE CI
+# These corners are not locked, so they have their own configuration and no row is judged there.
+crossings: setup layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/crossings/armgap_crossings.toml \
+	  wake ramp slow_ramp tempco psrr line loop_core loop_buffer --corner ss_cold_lowr,ss_hot_low,tt_hot_low --samples 0 -j 3 --out build/crossings
+
+# LAYOUT
+layout: setup
+	$(VENV_PYTHON) layout/bg_core.py --out build/layout
+
+# The plot needs the klayout module, which the EDA Python has and the venv does not.
+layout-plot: layout
+	$(or $(PYTHON_EXE),$(PYTHON)) layout/plot.py build/layout/bg_core.gds doc/bg_core_layout.png
+
 # TESTS AND SIGN-OFF
 # Each stage prints its own time, so that a slow stage shows in the CI log.
 STAGE = start=$$(date +%s); echo "=== $(1)"; $(2); echo "=== $(1) took $$(( $$(date +%s) - start )) s"
@@ -36,7 +59,7 @@ test: tables
 	@$(call STAGE,signoff,$(MAKE) --no-print-directory signoff)
 	@$(call STAGE,pending,$(MAKE) --no-print-directory pending)
 
-signoff: setup
+signoff: setup layout
 	set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config; \

@@ -13,6 +13,8 @@ TEMPERATURE_SPAN = (-40.0, 125.0)  # C
 PSRR_FREQUENCY = 10e3             # Hz
 DC_FREQUENCY = 10.0               # highest frequency taken as DC, Hz
 RAMP_START = 0.010                # VDD level that starts the ramp, V
+SUPPLY_SPAN = (1.62, 1.98)        # V
+PD_LEVEL_BAND = 1e-4              # of VDD, PD still at its old level
 
 
 class BenchError(Exception):
@@ -57,14 +59,20 @@ def frequency_axis(plot):
 # PD EDGES
 
 def edge_settled(time, pd, vdd, edge, high):
-    """Last sample time before edge at which PD still sat at its old level,
-    within 1 % of VDD. A looser band lets the PD inverters' switching current
-    into the power-down reading."""
+    """Last sample time before edge at which PD had held its old level, within
+    0.01 % of VDD, for two steps. A sample already on the edge carries the
+    displacement current of the PD inverters' gates, even when PD has moved by
+    less than 1 %, and the integrator's current at a sample depends on the two
+    steps before it."""
     before = time < edge
+    band = PD_LEVEL_BAND * vdd
     if high:
-        steady = before & (pd > 0.99 * vdd)
+        level = np.abs(pd - vdd) <= band
     else:
-        steady = before & (pd < 0.01 * vdd)
+        level = np.abs(pd) <= band
+    steady = before & level
+    steady[2:] &= level[1:-1] & level[:-2]
+    steady[:2] = False
     if not np.any(steady):
         raise MeasurementError(f"PD never settles before its edge at {edge * 1e6:.3f} us")
     return float(time[steady][-1])
@@ -162,6 +170,22 @@ def psrr():
     ]
 
 
+def line():
+    """line.raw (dc sweep of the supply): vdd, vref."""
+    plot = load("line.raw")
+    vdd, vref = plot.real("vdd"), plot.real("vref")
+    if len(vdd) < 2 or abs(vdd.min() - SUPPLY_SPAN[0]) > 1e-6 or abs(vdd.max() - SUPPLY_SPAN[1]) > 1e-6:
+        raise BenchError(f"{plot.path}: the sweep does not span {SUPPLY_SPAN[0]} to {SUPPLY_SPAN[1]} V")
+    outside = (vref < VREF_WINDOW[0]) | (vref > VREF_WINDOW[1]) | ~np.isfinite(vref)
+    if np.any(outside):
+        raise BenchError(f"{plot.path}: VREF leaves {VREF_WINDOW[0]} to {VREF_WINDOW[1]} V "
+                         f"at VDD = {vdd[outside][0]:.3f} V")
+    order = np.argsort(vdd)
+    vdd, vref = vdd[order], vref[order]
+    slope = (vref[-1] - vref[0]) / (vdd[-1] - vdd[0])
+    return [("line_mv_v", slope * 1e3), ("line_span_mv", (vref.max() - vref.min()) * 1e3)]
+
+
 def loop():
     """loop_op.raw: vref. loop_ac1.raw and loop_ac2.raw (ac, runs 1 and 2 of
     measure.tian_loop_gain): frequency, probe_v, probe_i."""
@@ -185,6 +209,7 @@ BENCHES = {
     "slow_ramp": slow_ramp,
     "tempco": tempco,
     "psrr": psrr,
+    "line": line,
     "loop": loop,
 }
 

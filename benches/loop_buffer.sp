@@ -24,6 +24,7 @@ vprobe vref inn dc 0 ac 1
 iprobe 0 vref dc 0 ac 0
 
 .control
+set num_threads=1
 op
 let vref = v(vref)
 write loop_op.raw vref

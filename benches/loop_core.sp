@@ -24,6 +24,7 @@ vprobe pg_amp pg dc 0 ac 1
 iprobe 0 pg_amp dc 0 ac 0
 
 .control
+set num_threads=1
 op
 let vref = v(vref)
 write loop_op.raw vref

@@ -20,6 +20,7 @@ cload vref 0 5p
 rload vref 0 100k
 
 .control
+set num_threads=1
 op
 let vref = v(vref)
 write psrr_op.raw vref

@@ -25,6 +25,7 @@ rload vref 0 100k
 .option method=gear
 
 .control
+set num_threads=1
 tran 100n 1.05m
 let vref = v(vref)
 let vdd = v(vdd)

@@ -21,10 +21,11 @@ rload vref 0 100k
 
 .save v(vref) v(xdut.xopen.d1) v(xdut.xopen.d2)
 
-* Gear integration, because trapezoidal ringing on the supply current swamps the power-down reading.
+* Gear integration, as in every transient deck.
 .option method=gear
 
 .control
+set num_threads=1
 * Each point is a transient from power-down, so no point can inherit an operating point stuck at zero.
 let temperature_list = vector(34) * 5 - 40
 let vref_list = vector(34)

@@ -26,6 +26,7 @@ rload load 0 100k
 .option method=gear
 
 .control
+set num_threads=1
 tran 10n 120u
 let vref = v(vref)
 let pd = v(pd)

@@ -26,6 +26,7 @@ class Fixed:
     length: float  # um
     reason: str
     count: int = 1
+    current: float = None  # A, summed over the instances, to report gm/ID and VGS
 
 
 @dataclass(frozen=True)
@@ -48,26 +49,50 @@ class CoreResistor:
 BRANCH_CURRENT = 4e-6  # A, I in legs 1 to 3
 AREA_RATIO = 8
 DESIGN_TEMPERATURE = 27.0  # C
-SEGMENT_WIDTH = 1.0  # um, res_high_po unit segment
+SEGMENT_WIDTH = 1.41  # um, res_high_po unit segment as drawn
 R3_SEGMENTS = 5
 R4_SEGMENTS = 50  # the ideal-core derivation gives 48, the tempco bench on transistors puts the peak near 40 C at 50
-FINGER_LIMIT = 100.0  # um, widest single instance in the schematic
+MAIN_WIDTH = 518.88  # um, mirror master and legs 1 and 3 at L 8
+CASCODE_BIAS_WIDTH = 40.0  # um, XMPB at L 8
+FINGER_LIMIT = 100.0  # um, a gm/ID-sized instance wider than this gets a note to split it
 LEG_ASYMMETRY = 1.03  # leg 2 and MNb over leg 1 and MNa, returns the pnp base-current difference
 
 UNIT = BRANCH_CURRENT / 4  # 1 uA
 SWITCH = "power-down switch, off in operation, long enough to keep leakage in the pA range"
+MAINS = "W/L 65 at L 8, 4150 um2 for the spread"
 
 DEVICES = [
     # BG_MIRROR
-    Mos("bg_mirror.XMP0", "pfet_01v8_lvt", 8.0, BRANCH_CURRENT, 11.0,
-        "diode master, lvt keeps PG near 0.85 V at ss_cold, L 8 for leg output resistance"),
-    Mos("bg_mirror.XMP1", "pfet_01v8_lvt", 8.0, BRANCH_CURRENT, 11.0, "leg 1 to D1"),
-    Mos("bg_mirror.XMP2", "pfet_01v8_lvt", 8.0, LEG_ASYMMETRY * BRANCH_CURRENT, 11.0,
-        "leg 2 to D2, 3 % wider than leg 1"),
-    Mos("bg_mirror.XMP3", "pfet_01v8_lvt", 8.0, BRANCH_CURRENT, 11.0, "leg 3 into R4 and Q3"),
-    Mos("bg_mirror.XMP4", "pfet_01v8_lvt", 8.0, UNIT, 11.0, "leg 4, buffer bias IB"),
+    Fixed("bg_mirror.XMH", "pfet_01v8_hvt", 20.0, 0.35,
+          "header, opens VM in power-down against the lvt mirror leakage, 16 mV drop at ff_hot_low"),
+    Fixed("bg_mirror.XMP0", "pfet_01v8_lvt", MAIN_WIDTH, 8.0, f"diode master, {MAINS}, lvt for PG headroom at ss_cold",
+          current=BRANCH_CURRENT),
+    Fixed("bg_mirror.XMP1", "pfet_01v8_lvt", MAIN_WIDTH, 8.0, "leg 1 to D1, size of the master",
+          current=BRANCH_CURRENT),
+    Fixed("bg_mirror.XMP2", "pfet_01v8_lvt", LEG_ASYMMETRY * MAIN_WIDTH, 8.0, "leg 2 to D2, 3 % wider than leg 1",
+          current=LEG_ASYMMETRY * BRANCH_CURRENT),
+    Fixed("bg_mirror.XMP3", "pfet_01v8_lvt", MAIN_WIDTH, 8.0, "leg 3 into R4 and Q3, size of the master",
+          current=BRANCH_CURRENT),
+    Fixed("bg_mirror.XMP4", "pfet_01v8_lvt", MAIN_WIDTH / 4, 8.0, "leg 4, buffer bias IB, a quarter of leg 1",
+          current=UNIT),
+    Fixed("bg_mirror.XMC1", "pfet_01v8_lvt", MAIN_WIDTH / 4, 2.0,
+          "leg 1 cascode at the W/L of the mains, L 2 keeps the X1 pole above the core crossover",
+          current=BRANCH_CURRENT),
+    Fixed("bg_mirror.XMC2", "pfet_01v8_lvt", LEG_ASYMMETRY * MAIN_WIDTH / 4, 2.0, "leg 2 cascode, leg 1 ratio",
+          current=LEG_ASYMMETRY * BRANCH_CURRENT),
+    Fixed("bg_mirror.XMC3", "pfet_01v8_lvt", MAIN_WIDTH, 8.0,
+          "leg 3 cascode, L 8 because only the leg 3 conductance reaches VR", current=BRANCH_CURRENT),
+    Fixed("bg_mirror.XMPB", "pfet_01v8_lvt", CASCODE_BIAS_WIDTH, 8.0,
+          "cascode bias diode, W/L 5 at 2 uA leaves about 0.2 V across the mains at ff_hot_low", current=2 * UNIT),
+    Mos("bg_mirror.XMNB", "nfet_01v8", 4.0, 2 * UNIT, 14.1, "cascode bias sink, copy of the sink bias"),
+    Fixed("bg_mirror.XMPQ", "pfet_01v8_lvt", CASCODE_BIAS_WIDTH / 4, 8.0,
+          "PC release sense, a quarter of XMPB against the 0.25 uA of MNq"),
+    Fixed("bg_mirror.XMNQ", "nfet_01v8", 1.0, 8.0, "PC release reference, 0.25 uA, W/L an eighth of the sink master"),
+    Fixed("bg_mirror.XMPZ", "pfet_01v8_lvt", 5.0, 0.5,
+          "PC pull-down after a supply ramp, lvt because a regular pfet has 1.1 V of Vth at ss_cold"),
     Fixed("bg_mirror.XMPD", "pfet_01v8", 1.0, 1.0, SWITCH),
     Fixed("bg_mirror.XMRD", "nfet_01v8", 1.0, 1.0, SWITCH),
+    Fixed("bg_mirror.XMNPC", "nfet_01v8", 1.0, 1.0, SWITCH),
 
     # BG_SENSE
     Mos("bg_sense.XMNA", "nfet_01v8_lvt", 4.0, BRANCH_CURRENT, 24.5,
@@ -75,7 +100,7 @@ DEVICES = [
     Mos("bg_sense.XMNB", "nfet_01v8_lvt", 4.0, LEG_ASYMMETRY * BRANCH_CURRENT, 24.5,
         "gate on D1, density of MNa at the leg 2 current"),
     Mos("bg_sense.XMNR", "nfet_01v8_lvt", 4.0, UNIT, 24.5, "follower D1 to S, density of MNa so S copies VA"),
-    Mos("bg_sense.XMPS", "pfet_01v8_lvt", 8.0, 2 * UNIT, 11.0, "sink bias leg"),
+    Fixed("bg_sense.XMPS", "pfet_01v8_lvt", MAIN_WIDTH / 2, 8.0, "sink bias leg, half of leg 1", current=2 * UNIT),
     Mos("bg_sense.XMND", "nfet_01v8", 4.0, 2 * UNIT, 14.1, "sink bias diode"),
     Mos("bg_sense.XMNS", "nfet_01v8", 4.0, 2 * UNIT, 14.1, "S sink, MNr plus MNc"),
     Fixed("bg_sense.XMDA", "nfet_01v8", 1.0, 1.0, SWITCH),
@@ -84,9 +109,11 @@ DEVICES = [
     # BG_AMP
     Mos("bg_amp.XMNC", "nfet_01v8_lvt", 4.0, UNIT, 24.5,
         "gain stage, source on S, density of MNa so D2 sits level with D1"),
-    Mos("bg_amp.XMPC", "pfet_01v8_lvt", 8.0, UNIT, 11.0, "gain stage load"),
+    Fixed("bg_amp.XMPC", "pfet_01v8_lvt", MAIN_WIDTH / 4, 8.0, "gain stage load, a quarter of leg 1", current=UNIT),
     Mos("bg_amp.XMNF", "nfet_01v8", 1.0, BRANCH_CURRENT, 16.7, "follower Y to PG, carries the MP0 current"),
     Fixed("bg_amp.XMDY", "nfet_01v8", 1.0, 1.0, SWITCH),
+    Fixed("bg_amp.XRZ", "res_high_po", 1.0, 800.0, "260 kohm, puts the zero with Cc near 190 kHz against the PG pole"),
+    Fixed("bg_amp.XRF", "res_high_po", 1.0, 250.0, "82 kohm, keeps MNc saturated at ff_cold_highr"),
 
     # BG_STARTUP
     Fixed("bg_startup.XMU", "pfet_01v8", 0.42, 20.0, "weak pull-up, about 0.4 uA, kicks below a fifth of the core current"),
@@ -107,6 +134,7 @@ DEVICES = [
     Fixed("bg_buffer.XM10", "pfet_01v8", 1.0, 1.0, SWITCH),
     Fixed("bg_buffer.XM11", "nfet_01v8", 1.0, 1.0, SWITCH),
     Fixed("bg_buffer.XM12", "nfet_01v8", 2.0, 1.0, "grounds OUT in about 0.2 us"),
+    Fixed("bg_buffer.XR1", "res_high_po", 0.35, 26.0, "27 kohm, zero near the 6 MHz crossover at tt"),
 
     # BG_PDCTL
     Fixed("bg_pdctl.XM1", "pfet_01v8", 1.0, 1.0, "first inverter, L 1 for leakage"),

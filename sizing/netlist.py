@@ -7,6 +7,7 @@ from pathlib import Path
 
 KIT_PREFIX = "sky130_fd_pr__"
 KIT_MOS = re.compile(r"^sky130_fd_pr__[np]fet_")
+KIT_RESISTOR_PNP = re.compile(r"^sky130_fd_pr__(res_|pnp_)")
 JUNCTION_PARAMS = ("ad", "as", "pd", "ps")
 MULTIPLIERS = ("m", "mult")
 SUFFIXES = [("meg", 1e6), ("mil", 25.4e-6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3),
@@ -239,10 +240,19 @@ def covered(rows):
     return names
 
 
-def uncovered_mos(netlist, rows):
+def _uncovered(instances, rows, kind):
     names = covered(rows)
-    return [f"{inst.source} {inst.full_name}: kit MOS with no entry in the device list"
-            for inst in kit_mos(netlist) if inst.full_name not in names]
+    return [f"{inst.source} {inst.full_name}: {kind} with no entry in the device list"
+            for inst in instances if inst.full_name not in names]
+
+
+def uncovered_mos(netlist, rows):
+    return _uncovered(kit_mos(netlist), rows, "kit MOS")
+
+
+def uncovered_resistors_and_pnps(netlist, rows):
+    instances = [inst for inst in netlist.instances if KIT_RESISTOR_PNP.match(inst.cell)]
+    return _uncovered(instances, rows, "kit resistor or pnp")
 
 
 def on_grid(value, expected):

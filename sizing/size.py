@@ -109,8 +109,7 @@ class MosTable:
         return (math.exp(_interp_log_axes(axis_l, axis_w, log_density, length, width)),
                 _interp_log_axes(axis_l, axis_w, gate, length, width))
 
-    def gate_voltage(self, density, length, width, vsb=0.0, vds=0.6):
-        """VGS that gives a current density (A/um)."""
+    def _gate_grid(self, density, length, vsb, vds):
         self._check_length(length)
         density_curves = self._curves("id_w", vsb, vds)
         vgs = self.data["vgs"]
@@ -120,7 +119,21 @@ class MosTable:
             for j in range(shape[1]):
                 curve = np.maximum.accumulate(np.maximum(density_curves[i, j], 1e-30))
                 gate[i, j] = np.interp(math.log(density), np.log(curve), vgs)
+        return gate
+
+    def gate_voltage(self, density, length, width, vsb=0.0, vds=0.6):
+        """VGS that gives a current density (A/um)."""
+        gate = self._gate_grid(density, length, vsb, vds)
         return _interp_log_axes(self.data["length"], self.data["width"], gate, length, self._clip_width(width))
+
+    def gm_id_at(self, density, length, width, vsb=0.0, vds=0.6):
+        """gm/ID at a current density (A/um)."""
+        gate = self._gate_grid(density, length, vsb, vds)
+        gm_curves = self._curves("gm_id", vsb, vds)
+        vgs = self.data["vgs"]
+        efficiency = np.array([[np.interp(gate[i, j], vgs, gm_curves[i, j]) for j in range(gate.shape[1])]
+                               for i in range(gate.shape[0])])
+        return _interp_log_axes(self.data["length"], self.data["width"], efficiency, length, self._clip_width(width))
 
 
 def size_mos(entry, tables):
@@ -146,6 +159,21 @@ def size_mos(entry, tables):
     return dict(name=entry.name, flavour=entry.flavour, width=drawn, length=entry.length, count=entry.count,
                 current=entry.current, gm_id=entry.gm_id, vsb=entry.vsb, vgs_tt=vgs_tt, vgs_ss=vgs_ss,
                 reason=entry.reason), notes
+
+
+def fixed_row(entry, tables):
+    row = dict(name=entry.name, flavour=entry.flavour, width=snap(entry.width), length=snap(entry.length),
+               count=entry.count, current=entry.current, gm_id=None, reason=entry.reason)
+    if entry.current is None:
+        return row
+
+    # read back at the drawn density
+    density = entry.current / entry.count / row["width"]
+    table = tables.mos(entry.flavour, "tt")
+    row["gm_id"] = table.gm_id_at(density, row["length"], row["width"])
+    row["vgs_tt"] = table.gate_voltage(density, row["length"], row["width"])
+    row["vgs_ss"] = tables.mos(entry.flavour, "ss").gate_voltage(density, row["length"], row["width"])
+    return row
 
 
 # CORE RESISTORS AND PNP
@@ -249,8 +277,7 @@ def compute_sizes(folder=DEFAULT_TABLES):
             row, entry_notes = size_mos(entry, tables)
             notes += entry_notes
         elif isinstance(entry, Fixed):
-            row = dict(name=entry.name, flavour=entry.flavour, width=snap(entry.width), length=snap(entry.length),
-                       count=entry.count, current=None, gm_id=None, reason=entry.reason)
+            row = fixed_row(entry, tables)
         elif isinstance(entry, Pnp):
             row = dict(name=entry.name, flavour=entry.flavour, width=PNP_SIDE, length=PNP_SIDE, count=entry.count,
                        current=core["current_t0"], gm_id=None, reason=entry.reason)

@@ -1,7 +1,7 @@
 """Types out spice/bg_core.spice, the regular part of the core: ten pnp units and the R3, R4 segments."""
 from pathlib import Path
 
-SEGMENT = "w=1 l=7.11"  # unit segment of res_high_po, 2.69 kohm at tt
+SEGMENT = "w=1.41 l=10.47"  # unit segment of res_high_po, 2.69 kohm at tt
 R3_SEGMENTS = 5
 R4_SEGMENTS = 50
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
@@ -31,7 +31,7 @@ def netlist():
     lines += chain("R3", "VB", "E2", R3_SEGMENTS, "I = VT ln 8 / R3, 4 uA at 27 C")
     lines += ["", "* R4"]
     lines += chain("R4", "VR", "E3", R4_SEGMENTS, "R4/R3 = 10 puts the VR peak near 40 C")
-    lines += ["", "* WIRE LOADS", "CWA VA VSS 20f", "CWB VB VSS 20f", "CWR VR VSS 20f", ".ends bg_core"]
+    lines += [".ends bg_core"]
     return "\n".join(lines) + "\n"
 
 

@@ -1,12 +1,12 @@
-.subckt bg_sense VDD VSS D1 D2 VA VB S PDI PG NB
+.subckt bg_sense VM VSS D1 D2 VA VB S PDI PG NB
 
 * SENSE PAIR
 XMNA D1 D1 VA VA sky130_fd_pr__nfet_01v8_lvt w=161.38 l=4 ad=46.8 as=46.8 pd=323.3 ps=323.3 $ gm/ID 24 at 4 uA, weak inversion keeps D1 low at ss_cold, 650 um2 for the spread
 XMNB D2 D1 VB VB sky130_fd_pr__nfet_01v8_lvt w=166.22 l=4 ad=48.2 as=48.2 pd=333 ps=333 $ density of MNa at the leg 2 current
 
 * COPY OF VA
-XMNR VDD D1 S S sky130_fd_pr__nfet_01v8_lvt w=40.34 l=4 ad=11.7 as=11.7 pd=81.26 ps=81.26 $ density of MNa at 1 uA, so S copies VA
-XMPS NB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32.43 l=8 ad=9.405 as=9.405 pd=65.44 ps=65.44 $ 2 uA sink bias leg
+XMNR VM D1 S S sky130_fd_pr__nfet_01v8_lvt w=40.34 l=4 ad=11.7 as=11.7 pd=81.26 ps=81.26 $ density of MNa at 1 uA, so S copies VA
+XMPS NB PG VM VM sky130_fd_pr__pfet_01v8_lvt w=259.44 l=8 ad=75.24 as=75.24 pd=519.5 ps=519.5 $ 2 uA sink bias leg, half of XMP1
 XMND NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=3.99 l=4 ad=1.157 as=1.157 pd=8.56 ps=8.56 $ gm/ID 14, sink master
 XMNS S NB VSS VSS sky130_fd_pr__nfet_01v8 w=3.99 l=4 ad=1.157 as=1.157 pd=8.56 ps=8.56 $ MNr 1 uA plus MNc 1 uA
 

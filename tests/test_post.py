@@ -67,6 +67,23 @@ def test_wake(tmp_path, post):
     assert values[7] == pytest.approx(0.42)
 
 
+def test_wake_ipd_skips_a_sample_on_the_edge(tmp_path, post):
+    # The first step of the second sleep edge moves PD by 0.6 % only, but carries
+    # the gate displacement current of the PD inverters.
+    vectors = wake_vectors()
+    at = 80.0001e-6
+    index = int(np.searchsorted(vectors["time"][1], at))
+    extra = {"time": at, "pd": 0.994 * VDD, "idd": 666e-9}
+    for name, (kind, values) in vectors.items():
+        value = extra.get(name, values[index - 1])
+        vectors[name] = (kind, np.insert(values, index, value))
+    write_raw(tmp_path / "wake.raw", vectors)
+    result = post("wake", tmp_path)
+    assert result.returncode == 0, result.stderr
+    readings = [value for name, value in figures(result.stdout) if name == "ipd_na"]
+    assert readings == [pytest.approx(LEAKAGE[0] * 1e9, rel=1e-3), pytest.approx(LEAKAGE[1] * 1e9, rel=1e-3)]
+
+
 @pytest.mark.parametrize("final, message", [
     ((0.0, FINAL), "release at 20.005 us: settling: final value 0.0000 V"),
     ((FINAL, 0.6), "release at 80.005 us: settling: final value 0.6000 V"),
@@ -207,10 +224,42 @@ def test_psrr_bad_operating_point_fails(tmp_path, post, vref):
     assert result.stdout == ""
 
 
+# LINE REGULATION
+
+def write_line(folder, vdd, vref):
+    write_raw(folder / "line.raw", {"vdd": ("voltage", vdd), "vref": ("voltage", vref)},
+              plotname="DC transfer characteristic")
+
+
+def test_line(tmp_path, post):
+    vdd = np.linspace(1.62, 1.98, 37)
+    vref = 1.23 - 2e-3 * (vdd - 1.62) + 1e-3 * (vdd - 1.62) ** 2
+    write_line(tmp_path, vdd, vref)
+    result = post("line", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == [("line_mv_v", pytest.approx(-2.0 + 0.36, rel=1e-6)),
+                                      ("line_span_mv", pytest.approx(0.36 * 2.0 - 0.36 ** 2, rel=1e-6))]
+
+
+def test_line_short_sweep_fails(tmp_path, post):
+    vdd = np.linspace(1.62, 1.8, 19)
+    write_line(tmp_path, vdd, np.full_like(vdd, 1.23))
+    result = post("line", tmp_path)
+    assert result.returncode != 0 and "does not span" in result.stderr
+
+
+def test_line_low_point_fails(tmp_path, post):
+    vdd = np.linspace(1.62, 1.98, 37)
+    vref = np.where(vdd < 1.7, 0.4, 1.23)
+    write_line(tmp_path, vdd, vref)
+    result = post("line", tmp_path)
+    assert result.returncode != 0 and "at VDD = 1.620 V" in result.stderr
+
+
 # MISSING AND DAMAGED INPUT
 
 @pytest.mark.parametrize("bench, present", [
-    ("wake", []), ("ramp", []), ("slow_ramp", []), ("tempco", []),
+    ("wake", []), ("ramp", []), ("slow_ramp", []), ("tempco", []), ("line", []),
     ("psrr", ["psrr_op.raw"]), ("psrr", ["psrr_ac.raw"]),
     ("loop", ["loop_op.raw", "loop_ac1.raw"]),
 ])

@@ -97,6 +97,14 @@ def test_case_count_and_missing_entry(case):
     assert len(problems) == 1 and "armgap_open.xmsw" in problems[0]
 
 
+def test_case_resistor_and_pnp_entries(case):
+    assert netlist.uncovered_resistors_and_pnps(case, case_rows()) == []
+    rows = [row for row in case_rows() if row["name"] != "bg_core.XR3"]
+    problems = netlist.uncovered_resistors_and_pnps(case, rows)
+    assert len(problems) == 2
+    assert "bg_core.xr3_1" in problems[0] and "bg_core.xr3_2" in problems[1]
+
+
 def test_case_garbled_netlist():
     with pytest.raises(ValueError):
         netlist.parse_text(".subckt open a b\nX1 a b sky130_fd_pr__nfet_01v8 w=1 l=1\n", "garbled")
@@ -145,6 +153,11 @@ def test_netlist_sizes_match_script():
 
 def test_every_mos_has_an_entry():
     problems = netlist.uncovered_mos(project(), sizes())
+    assert not problems, "\n".join(problems)
+
+
+def test_every_resistor_and_pnp_has_an_entry():
+    problems = netlist.uncovered_resistors_and_pnps(project(), sizes())
     assert not problems, "\n".join(problems)
 
 

@@ -4,7 +4,8 @@ armgap is a 1.2 V bandgap reference hard macro for SKY130. It runs from 1.62 to 
 
 ```
  VDD ──┬─────────────┬─────────────┬─────────────┬───────────────┐
-       │ bg_mirror   MP0 (diode on PG), legs 1 to 4 on PG          │
+       │ bg_mirror   XMH header to VM, MP0 (diode on PG), legs 1 to 4│
+       │             cascodes on PC for legs 1 to 3                  │
        │  leg 1 D1   │  leg 2 D2   │  leg 3 VR   │  leg 4 IB      │
        │ bg_sense    MNa ─gate─► MNb             │                │
        │  VA         │  VB         │ bg_core R4  │ bg_buffer ─────┴──► VREF
@@ -19,27 +20,28 @@ The core and its analysis are described in doc/core.md, and the review of the pl
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads, no extracted layout) in the `signoff run signoff/armgap.toml` run of this revision, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C). The worst corner is named.
+The whole circuit is simulated with every block as transistors, the core drawn and extracted (capacitance only) and the other blocks as schematics with estimated wire loads. The figures below come from `signoff run signoff/armgap.toml`, the run that `make test` makes, at the five locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 125 C, low R and C), ff_hot_low (ff, 1.62 V, 125 C, low R and C) and ff_cold_highr (ff, 1.98 V, -40 C, high R and C). The worst corner is named.
 
-| Row | Limit | Worst figure | Corner | Status |
-|---|---|---|---|---|
-| VREF at tt | 1.17 to 1.25 V | 1.2359 V | tt | met |
-| VREF at every corner | 1.15 to 1.27 V | 1.2318 to 1.2359 V | all | met |
-| VREF after a 1 ms ramp | 1.15 to 1.27 V | 1.2318 V | ff_hot | met |
-| Box tempco, -40 to 125 C | 60 ppm/C | 28.5 ppm/C | ss_cold | met |
-| Box tempco at tt (stretch) | 30 ppm/C | 22.4 ppm/C | tt | met |
-| Spread, sigma/mean of 30 samples | 0.5 % | 0.61 % | tt | missed, pending |
-| PSRR at 10 kHz | 40 dB | 45.4 dB | ss_cold | met |
-| PSRR at DC (stretch) | 55 dB | 52.5 dB | ss_cold | missed, pending |
-| Core loop phase margin | 45 deg | 64.1 deg | ff_hot | met |
-| Buffer phase margin | 45 deg | 51.9 deg | ff_hot | met |
-| Settling after PD release | 20 us | 7.0 us | ff_hot | met |
-| Settling from a 10 us supply ramp | 20 us | 11.6 us | ss_cold | met |
-| Supply current, less the load | 40 uA | 33.2 uA | tt | met |
-| Power-down current | 200 nA | 93 nA | ff_hot | met |
-| Model against transistors | 2 mV | not built | | pending |
+| Row | Limit | Worst figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| VREF at tt | 1.17 to 1.25 V | 1.2358 V | tt | schematic, extracted core | met |
+| VREF at every corner | 1.15 to 1.27 V | 1.2301 to 1.2358 V | ff_cold_highr, tt | schematic, extracted core | met |
+| VREF after a 1 ms ramp | 1.15 to 1.27 V | 1.2301 to 1.2358 V | ff_cold_highr, tt | schematic, extracted core | met |
+| Box tempco, -40 to 125 C | 60 ppm/C | 26.7 ppm/C | ff_hot | schematic, extracted core | met |
+| Box tempco at tt | 30 ppm/C | 24.5 ppm/C | tt | schematic, extracted core | met |
+| Spread, sigma/mean of 30 samples | 0.5 % | 0.386 % | tt | schematic, extracted core | met |
+| PSRR at 10 kHz | 40 dB | 45.8 dB | ff_hot_low | schematic, extracted core | met |
+| PSRR at DC (stretch) | 55 dB | 50.2 dB | ff_hot_low | schematic, extracted core | missed, pending |
+| Core loop phase margin | 45 deg | 67.4 deg | ff_hot_low | schematic, extracted core | met |
+| Buffer phase margin | 45 deg | 58.3 deg | ff_hot_low | schematic, extracted core | met |
+| Settling after PD release | 20 us | 9.3 us | ff_hot | schematic, extracted core | met |
+| Settling from a 10 us supply ramp | 20 us | 15.5 us | ff_hot_low | schematic, extracted core | met |
+| Supply current, less the load | 40 uA | 36.5 uA | tt | schematic, extracted core | met |
+| Power-down current | 200 nA | 2.2 nA | ff_hot | schematic, extracted core | met |
+| Model against transistors | 2 mV | not built | | | pending |
+| Core tempco (signoff/armgap_core.toml) | 60 ppm/C | 26.7 ppm/C | ff_hot | extracted core | met |
 
-The core's own configuration, signoff/armgap_core.toml, holds the tempco row on the drawn and extracted core. The core is not drawn yet, so that row stands on the schematic and is pending. Everything that is not met or not built is listed in signoff/pending, which CI prints.
+The line bench prints the regulation from 1.62 to 1.98 V, which no row judges. The worst is -1.54 mV/V at ss_cold, 0.55 mV over the range. The core's own configuration, signoff/armgap_core.toml, also holds DRC, LVS and the layout fault of the drawn core. doc/core.md describes the core, its mirror and its layout, and doc/failures.md every failed attempt. Everything that is not met or not built is listed in signoff/pending, which CI prints.
 
 ## Use
 
@@ -50,7 +52,7 @@ make wake    # the wake bench at tt: output voltage, settling time and supply cu
 make test    # the Python tests, signoff on every configuration, then the pending list
 ```
 
-`make wake CORNER=ss_cold` runs another corner. `make sizes` prints every device size with the figure that set it, from the gm/ID and Vbe tables that `make tables` builds into build/tables.
+`make wake CORNER=ss_cold` runs another corner. `make layout` draws the core into build/layout, `make crossings` runs every bench at the unlocked corner ss_cold_lowr, and `make spread-groups` splits the spread by device group. `make sizes` prints every device size with the figure that set it, from the gm/ID and Vbe tables that `make tables` builds into build/tables.
 
 ## Tools
 
@@ -58,7 +60,9 @@ make test    # the Python tests, signoff on every configuration, then the pendin
 |---|---|
 | ngspice 45 | every simulation, one thread a run |
 | SKY130 PDK (sky130A) in $PDK_ROOT | device models |
-| Python 3.11 with venv | measurement code, tables, sizing and tests (numpy and pytest are installed into .venv) |
+| Python 3.11 with venv | measurement code, tables, sizing, layout and tests (numpy, pytest and gdstk are installed into .venv) |
+| Magic, netgen and KLayout | DRC, LVS and extraction of the drawn core, through signoff |
+| Python with the klayout module ($PYTHON_EXE) | the layout plot, `make layout-plot` only |
 | GNU make | the build |
 | signoff | the project's sign-off |
 

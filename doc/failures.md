@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, its cause and the fix. Figures are from the schematic, in `signoff sim` runs of the bench named, except the buffer entries, which come from benches/blocks/buffer_loop.sp.
+Each entry gives what failed, its cause and the fix. Figures are from the schematic, in `signoff sim` runs of the bench named, except the buffer entries. Those came from a block bench of bg_buffer alone, which has since been removed, because loop_buffer, psrr and wake cover the buffer inside the whole circuit at every corner.
 
 ## Core loop oscillated after release
 
@@ -24,7 +24,7 @@ After leg 2 and MNb were made 3 % wider, VR peaked near 5 C and the tempco at tt
 
 ## Power-down current read during the PD edge
 
-The wake bench first reported 527 nA of power-down current at tt. The reading was taken at the last sample with PD above 90 % of VDD, which already lay on the 10 ns edge, where the PD inverters switch. The reading is now taken within 1 % of VDD, before the edge starts, and gives 0.09 to 1.4 nA at tt in the final signoff run.
+The wake bench first reported 527 nA of power-down current at tt. The reading was taken at the last sample with PD above 90 % of VDD, which already lay on the 10 ns edge, where the PD inverters switch. The reading then moved to the last sample within 1 % of VDD. That still failed in the mismatch run, where one sample read 666 nA. Its first step on the edge moved PD by only 0.6 %, but carried the displacement current of the inverter gates. The reading is now taken at the last sample at which PD had held its level within 0.01 % of VDD for two steps, and tests/test_post.py plants that sample. The same 30 samples now read 0.015 to 0.078 nA.
 
 ## Ringing on the supply current
 
@@ -48,7 +48,7 @@ At tt the first release settled in 11.7 us. After the release the core overshot 
 
 ## Spread attempts
 
-The spread row is missed. These are the attempts, each from 30 fixed-seed samples at tt on the schematic.
+The spread row was missed with the first mirror. These are the attempts, each from 30 fixed-seed samples at tt on the schematic.
 
 | Attempt | Change | sigma/mean |
 |---|---|---|
@@ -56,4 +56,77 @@ The spread row is missed. These are the attempts, each from 30 fixed-seed sample
 | 2 | sense pair W 161, L 4 (650 um²) | 0.57 % |
 | 3 | sense pair W 328, L 8 (2600 um²) | not measured, the core fell into a limit cycle |
 
-In attempt 3 the gate capacitance on D1 grew four times. From 0 to 25 C at tt the core settled into a relaxation cycle of about 10 us between 0.73 and 0.98 V on VR, and 20 of 30 samples ended outside the VREF window. We went back to L 4. After the start-up change above, the same 30 seeds give 0.61 %, because removing two pull-up devices changes the order of the mismatch draws. The remaining spread is mostly the lvt mirror legs (the kit's lvt pfet threshold mismatch is about 11 mV·um, and L cannot exceed 8 um in the kit's lvt bins).
+In attempt 3 the gate capacitance on D1 grew four times. From 0 to 25 C at tt the core settled into a relaxation cycle of about 10 us between 0.73 and 0.98 V on VR, and 20 of 30 samples ended outside the VREF window. We went back to L 4. After the start-up change above, the same 30 seeds gave 0.61 %, because removing two pull-up devices changes the order of the mismatch draws.
+
+The cascoded mirror first had mains of W 259 and L 4 (W/L 65, gm/ID 17), and the spread rose to 0.69 % on the extracted core. `make spread-groups` put 8.23 mV of the 9.32 mV sigma in the mains. Three more attempts followed, on the schematic core with the samples of the signoff run.
+
+| Attempt | Change | sigma/mean | Outcome |
+|---|---|---|---|
+| 4 | mains W 259, L 8 (W/L 32, twice the area) | 0.530 % | missed |
+| 5 | attempt 4 with the sense pair, MNr and MNc at L 8 | 0.536 % | missed, the sense pair was not the term to cut |
+| 6 | mains W 519, L 8 (W/L 65, four times the area) | 0.458 % | met, with Rz raised for the margin |
+
+Two mains of W 259 and L 8 in series (W/L 16) were also tried, for a lower gm/ID. The gate area on PG doubled again and the core margin fell to 35.6 degrees at ff_hot_low, with psrr_10k down to 42.0 dB, so its spread was not run. Attempt 6 alone gave 47.4 degrees at ff_hot_low, and Rz of 260 kohm brings that to 67.4 degrees (doc/core.md). On the extracted core the spread row reads 0.386 %.
+
+## Rejection lost at VR
+
+The first whole circuit gave 31.5 dB at 10 kHz at ff_hot_low. Leg 3 had 0.39 V of VSD there against 0.77 V on legs 1 and 2, and its extra output conductance turned the supply into current through R4. doc/core.md gives the hand calculation. These mirrors were tried on the way to the cascode, all at ff_hot_low unless named.
+
+| Change | psrr_10k | Cause of the failure |
+|---|---|---|
+| mains at twice the width | 36.1 dB, 37 to 42 deg | the mains stay near triode |
+| mains at four times the width | 39.1 dB | the same, only less |
+| self-biased cascodes with a resistor, L 1 or L 2 lvt | 27.7 and 28.3 dB | the mains ran in triode, and the short cascodes had a high gds |
+| mains at four times the width with L 2 cascodes | 40.75 dB, 5 deg | the X nodes put a pole near the crossover |
+| nfet follower clamp on VR | 31.8 and 35.5 dB | a second operating state |
+| L 8 cascodes on every leg | 45 dB, 13 to 30 deg | the X node poles, and with Cc three times larger the wake hung in the low-current state |
+| lvt cascodes and mains without a header | ipd 849 nA at ff_hot | lvt leakage at 125 C |
+| regular-Vt cascodes | 39.5 dB | the wake broke as well |
+| res_high_po sink for the PC bias | 30 to 39 dB | PC tracked VDD only about 92 % |
+| PC pulled down during the kick, with a cascoded sink bias leg | no settling | a relaxation cycle between the kick and the loop |
+| PC diode with no pull-down in power-down | slow release | PC jumped to VM − Vth, and 2 uA discharged about 40 pF |
+| PG pulled to VDD in power-down under the header | ipd 243 nA | reverse current through MP0 from PG to the floating VM |
+
+The fix is the mirror in doc/core.md. Leg 3 has an L 8 cascode and legs 1 and 2 have L 2 cascodes, on a PC one VSG below VM, and an hvt header cuts the mirror supply in power-down. psrr_10k is now 45.8 dB at ff_hot_low and 46.1 dB at ss_cold. psrr_dc, a stretch row, is still 50.2 dB at ff_hot_low against 55 dB.
+
+## Cascodes shut after a supply ramp
+
+With the cascodes in, settle_ramp read 22.0 us at ss_cold and 22.7 us at ff_cold_highr, against 20 us. The ramp lifted PC with VM through the cascode gates, and only the 2 uA of XMNB pulled it down. A leg 3 cascode at L 4 (a quarter of the gate area) settled in 15 to 17 us but dropped psrr_10k to 40.2 dB at ff_hot_low. 20 to 40 pF from PC to VSS settled in 11.5 us and lost 1 to 6 dB at 10 kHz, because PC then lags VM. A release pfet with the regular threshold and its body on VM sat at 1.2 V of threshold and never pulled. The fix is the release circuit in doc/core.md, and settle_ramp is now 11.2 to 15.5 us.
+
+## Gain stage in triode at ff_cold_highr
+
+The core crossover was 24 kHz at ff_cold_highr and settle_pd 20.2 us. MNc had 28 mV of VDS there against 37 mV of vdsat. An lvt diode in place of RF kept MNc saturated, but Y then had to climb two VGS at start-up, and the wake hung at ff_hot with VR between 0.72 and 0.83 V. RF of 82 kohm in place of 49 kohm is the fix, and settle_pd at ff_cold_highr is now 8.4 us.
+
+## Segment length from the wrong model set
+
+While checking the drawn segment (w 1.41 um, l 10.47 um) we first ran plain ngspice on the kit's `.lib sky130.lib.spice tt`. It read 2676.0 ohm at tt and 27 C against the 2689 ohm target, and the segment was moved to l 10.53 um. That library loads a separately fitted res_high_po_1p41, while signoff simulates with the combined model set, where res_high_po_1p41 is the generic res_high_po at w 1.41 um. There 10.53 um reads 2703.0 ohm (0.5 % high) and 10.47 um reads 2689.2 ohm. The fix was to return to 10.47 um and to check segment lengths with the model files that the signoff run loads. The tempco at ss_cold on the extracted core was 29.3 ppm/C at 10.53 um and is 29.0 ppm/C at 10.47 um.
+
+## Pending row left behind by the drawn core
+
+With the core drawn, `signoff run signoff/armgap_core.toml` met the tempco row (29.0 ppm/C at ss_cold on the extracted core) and still ended in SIGNOFF FAIL. The spec check fails a pending row under which nothing fails, and armgap_core:spec:tempco was still in signoff/pending from the time the core had no layout. That row and the project's rows core_layout and fault_layout were removed.
+
+## Spread by device group
+
+`make spread-groups` splits the spread row by device group. It runs the wake bench at tt with the 30 samples of seed 0 (the samples of the signoff run) once for each group, with mismatch on that group alone. The other devices use copies of the kit models with MC_MM_SWITCH at 0. The copies still take their random draws, so every device of a group gets exactly the values it has in the full run. A sample that gives no VREF stops the target. A run with every device on the copies must also reproduce the run without mismatch in every sample, or the target stops.
+
+This table was made on commit 3da64f2 plus the uncommitted layout edits to bg_core, with spice/bg_core.spice at git blob d0b3f85 (R3 and R4 segments of w 1.41 and l 10.47, no wire loads on VA, VB and VR). VREF without mismatch is 1.23587 V.
+
+| Group | Devices | sigma of VREF | sigma/mean |
+|---|---|---|---|
+| Mirror master and legs 1 to 4 (MP0 to MP4) | 5 | 5.85 mV | 0.472 % |
+| Sense pair (MNa, MNb) | 2 | 2.83 mV | 0.229 % |
+| Gain stage (MNc, MPc) | 2 | 0.08 mV | 0.006 % |
+| Q1, Q2 and Q3 | 10 | 0.66 mV | 0.054 % |
+| R3 and R4 | 55 | 1.88 mV | 0.152 % |
+| Buffer | 24 | 1.46 mV | 0.118 % |
+| Rest | 21 | 0.13 mV | 0.011 % |
+| Root sum of squares | 119 | 6.95 mV | 0.561 % |
+| Full run | 119 | 7.26 mV | 0.585 % |
+
+The rest holds the power-down switches, MNr, the sink bias leg (MPs, MNd, MNs), MNf with RF, Rz and Cc, bg_startup and bg_pdctl.
+
+The mirror carries about two thirds of the variance, and on its own it gives 0.472 % against the row's 0.5 %. The sense pair comes next, then R3 and R4 and the buffer. The 0.61 % of the spread row was taken on the committed bg_core, so it is not directly comparable with the full run here.
+
+Summed sample by sample, the group deviations from the nominal VREF match the full run within 0.031 mV rms, so the split is linear at this spread. The root sum of squares still falls 4 % short of the full sigma, because 30 samples leave small chance correlations between the groups.
+
+That table holds for the netlist above only. doc/core.md gives the run on the cascoded mirror. The target prints the commit and the blob of each edited cell file above its table (also in build/spread_groups/table.md). Groups are matched by instance name in armgap/spread_groups.py, and build/spread_groups/groups.txt lists the instances of each group. The target runs on the schematic core (`--schematic`), because the drawn core would otherwise stand in for the group copies of bg_core. One run takes about 7 minutes with 3 simulations at a time.
