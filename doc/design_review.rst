@@ -105,7 +105,7 @@ and doc/core.md. Each case below was then checked by a run.
      - psrr_10k at every corner, stretch_psrr_dc in signoff/pending, and the line bench.
    * - 30 samples scatter by about 13 %, and the four-times larger mains were not shown to pay for themselves.
      - medium
-     - The mirror group fell from 8.23 to 4.20 mV. ``make spread-long`` runs 200 samples.
+     - The mirror group fell from 8.23 to 4.20 mV. ``make spread-long`` gives 0.452 % over 200 samples.
      - the spread row (30 samples), ``make spread-groups`` and ``make spread-long``.
    * - The power-down current at fast and hot was not shown after the mains grew, and the start-up pull-up sits
        on VDD outside the header.

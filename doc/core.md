@@ -108,7 +108,7 @@ The mains carried most of the spread. `make spread-groups` splits the spread row
 
 The groups run on the schematic core. The spread row itself is judged with the drawn and extracted core, whose devices take other draws, and `signoff sim signoff/armgap.toml wake --corner tt` gives 0.386 % there. Leg 3 against leg 1 carries VR − Vbe3, about 0.63 V, times its current mismatch, and legs 1 against 2 carry (R4/R3)·VT, about 0.26 V, times theirs. The master's mismatch does not reach VR, because the loop sets PG.
 
-The mirror group gave 8.23 mV with the mains at W 259 and L 4 and gives 4.20 mV at W 519 and L 8. Four times the gate area at about the same gm/ID halves it, as the square-root law predicts. The row is sigma/mean, judged on 30 samples, and 30 samples scatter by about 13 % of sigma. `make spread-long` runs 200 samples of the same bench.
+The mirror group gave 8.23 mV with the mains at W 259 and L 4 and gives 4.20 mV at W 519 and L 8. Four times the gate area at about the same gm/ID halves it, as the square-root law predicts. The row is sigma/mean, judged on 30 samples, and 30 samples scatter by about 13 % of sigma. `make spread-long` runs 200 samples of the same bench with the drawn core, and its run of this revision gives 0.452 % (sigma 5.59 mV), so the 0.386 % of the row's 30 samples sits on the low side of the scatter. Every one of the 200 samples settled after both releases, in 4.7 to 7.2 us.
 
 The PC release circuit was checked in the same 30 samples at tt. Q sits 37 to 41 mV below VM at the end of both releases in every sample, so XMPZ is off.
 
