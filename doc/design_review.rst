@@ -121,7 +121,7 @@ and doc/core.md. Each case below was then checked by a run.
      - settle_ramp and startup at every corner, and ``make crossings``.
    * - R4/R3 was set before the cascodes removed the leg 3 deficit, so VR and its peak may have moved.
      - low
-     - No change. The tempco stays at 22.0 to 26.7 ppm/C and VREF at 1.2301 to 1.2358 V.
+     - No change. The tempco stays at 22.1 to 26.8 ppm/C and VREF at 1.2302 to 1.2359 V.
      - tempco, tempco_tt and vref_all at every corner. The stable-point derivation of the model is pending.
    * - The phase margin depends on the zero of Rz near the PG pole, and was not shown with low R and C when hot.
      - low

@@ -24,10 +24,10 @@ The whole circuit is simulated with every block as transistors, the core drawn a
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| VREF at tt | 1.17 to 1.25 V | 1.2358 V | tt | schematic, extracted core | met |
-| VREF at every corner | 1.15 to 1.27 V | 1.2301 to 1.2358 V | ff_cold_highr, tt | schematic, extracted core | met |
-| VREF after a 1 ms ramp | 1.15 to 1.27 V | 1.2301 to 1.2358 V | ff_cold_highr, tt | schematic, extracted core | met |
-| Box tempco, -40 to 125 C | 60 ppm/C | 26.7 ppm/C | ff_hot | schematic, extracted core | met |
+| VREF at tt | 1.17 to 1.25 V | 1.2359 V | tt | schematic, extracted core | met |
+| VREF at every corner | 1.15 to 1.27 V | 1.2302 to 1.2359 V | ff_cold_highr, tt | schematic, extracted core | met |
+| VREF after a 1 ms ramp | 1.15 to 1.27 V | 1.2302 to 1.2359 V | ff_cold_highr, tt | schematic, extracted core | met |
+| Box tempco, -40 to 125 C | 60 ppm/C | 26.8 ppm/C | ff_hot | schematic, extracted core | met |
 | Box tempco at tt | 30 ppm/C | 24.5 ppm/C | tt | schematic, extracted core | met |
 | Spread, sigma/mean of 30 samples | 0.5 % | 0.386 % | tt | schematic, extracted core | met |
 | PSRR at 10 kHz | 40 dB | 45.8 dB | ff_hot_low | schematic, extracted core | met |
@@ -39,9 +39,9 @@ The whole circuit is simulated with every block as transistors, the core drawn a
 | Supply current, less the load | 40 uA | 36.5 uA | tt | schematic, extracted core | met |
 | Power-down current | 200 nA | 2.2 nA | ff_hot | schematic, extracted core | met |
 | Model against transistors | 2 mV | not built | | | pending |
-| Core tempco (signoff/armgap_core.toml) | 60 ppm/C | 26.7 ppm/C | ff_hot | extracted core | met |
+| Core tempco (signoff/armgap_core.toml) | 60 ppm/C | 26.8 ppm/C | ff_hot | extracted core | met |
 
-The line bench prints the regulation from 1.62 to 1.98 V, which no row judges. The worst is -1.54 mV/V at ss_cold, 0.55 mV over the range. The core's own configuration, signoff/armgap_core.toml, also holds DRC, LVS and the layout fault of the drawn core. doc/core.md describes the core, its mirror and its layout, and doc/failures.md every failed attempt. Everything that is not met or not built is listed in signoff/pending, which CI prints.
+The line bench prints the regulation from 1.62 to 1.98 V. No row judges it, so `signoff run` leaves it out, and `signoff sim signoff/armgap.toml line` or `make crossings` runs it. `signoff sim signoff/armgap.toml line` on this revision gives -0.34 mV/V at tt, and the worst of the locked corners is -1.54 mV/V at ss_cold, 0.55 mV over the range. The core's own configuration, signoff/armgap_core.toml, also holds DRC, LVS and the layout fault of the drawn core. doc/core.md describes the core, its mirror and its layout, and doc/failures.md every failed attempt. Everything that is not met or not built is listed in signoff/pending, which CI prints.
 
 ## Use
 

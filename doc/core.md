@@ -45,13 +45,13 @@ The mains of W 519 and L 8 put about four times the former gate area on PG, and 
 
 | Corner | Phase margin | Crossover | settle_pd | settle_ramp |
 |---|---|---|---|---|
-| tt | 74.4 deg | 169 kHz | 6.6 us | 11.2 us |
-| ss_cold | 79.1 deg | 135 kHz | 4.1 us | 13.5 us |
+| tt | 74.5 deg | 169 kHz | 6.6 us | 11.2 us |
+| ss_cold | 79.1 deg | 135 kHz | 4.0 us | 13.5 us |
 | ff_hot | 67.8 deg | 201 kHz | 9.3 us | 14.1 us |
 | ff_hot_low | 67.4 deg | 201 kHz | 7.1 us | 15.5 us |
 | ff_cold_highr | 77.6 deg | 132 kHz | 8.4 us | 11.4 us |
 
-These figures come from `signoff sim signoff/armgap.toml BENCH --samples 0` for loop_core, wake and ramp on this revision, with the drawn and extracted core. settle_pd is the later of the two releases.
+These figures come from the `signoff run signoff/armgap.toml` of `make test` on this revision, with the drawn and extracted core. settle_pd is the later of the two releases.
 
 ## Potential matching
 
@@ -91,7 +91,7 @@ The mirror and the sense pair use lvt devices. A pfet_01v8 master needs about 1.
 
 ## Spread
 
-The mains carried most of the spread. `make spread-groups` splits the spread row by device group (doc/failures.md describes the method). Its run on this revision gives the table below, with the mains of W 519 and L 8.
+The mains carried most of the spread. `make spread-groups` splits the spread row by device group (doc/failures.md describes the method). Its run on the cascoded mirror gives the table below, with the mains of W 519 and L 8. That run read bg_mirror at git blob ee332ab, before leg 2, leg 4 and MPc were set to their exact width ratios, a change of under 0.03 %.
 
 | Group | Devices | sigma of VREF | sigma/mean |
 |---|---|---|---|
@@ -106,11 +106,11 @@ The mains carried most of the spread. `make spread-groups` splits the spread row
 | Root sum of squares | 129 | 5.39 mV | 0.436 % |
 | Full run | 129 | 5.65 mV | 0.458 % |
 
-The groups run on the schematic core. The spread row itself is judged with the drawn and extracted core, whose devices take other draws, and `signoff sim signoff/armgap.toml wake --corner tt` gives 0.386 % there. Leg 3 against leg 1 carries VR − Vbe3, about 0.63 V, times its current mismatch, and legs 1 against 2 carry (R4/R3)·VT, about 0.26 V, times theirs. The master's mismatch does not reach VR, because the loop sets PG.
+The groups run on the schematic core. The spread row itself is judged with the drawn and extracted core, whose devices take other draws, and the signoff run gives 0.386 % there. Leg 3 against leg 1 carries VR − Vbe3, about 0.63 V, times its current mismatch, and legs 1 against 2 carry (R4/R3)·VT, about 0.26 V, times theirs. The master's mismatch does not reach VR, because the loop sets PG.
 
 The mirror group gave 8.23 mV with the mains at W 259 and L 4 and gives 4.20 mV at W 519 and L 8. Four times the gate area at about the same gm/ID halves it, as the square-root law predicts. The row is sigma/mean, judged on 30 samples, and 30 samples scatter by about 13 % of sigma. `make spread-long` runs 200 samples of the same bench with the drawn core, and its run of this revision gives 0.452 % (sigma 5.59 mV), so the 0.386 % of the row's 30 samples sits on the low side of the scatter. Every one of the 200 samples settled after both releases, in 4.7 to 7.2 us.
 
-The PC release circuit was checked in the same 30 samples at tt. Q sits 37 to 41 mV below VM at the end of both releases in every sample, so XMPZ is off.
+The PC release circuit was checked in the 30 samples of the signoff run at tt, by probing their decks. Q sits 37 to 41 mV below VM at the end of both releases in every sample, so XMPZ is off.
 
 ## Corners outside CI
 
@@ -185,4 +185,4 @@ The checks below come from `signoff run signoff/armgap_core.toml` after `make la
 | Area | 6804 um² |
 | Fault floating_q2_emitter | caught by LVS |
 
-The extracted wiring on the ports is 3.0 fF on VA, 2.0 fF on VB and 4.6 fF on VR. With the cascoded mirror, `signoff sim signoff/armgap.toml tempco --samples 0` on the extracted core gives 24.5 ppm/C at tt, 22.0 at ss_cold, 26.7 at ff_hot, 25.3 at ff_hot_low and 24.8 at ff_cold_highr (limit 60).
+The extracted wiring on the ports is 3.0 fF on VA, 2.0 fF on VB and 4.6 fF on VR. With the cascoded mirror, the signoff runs of `make test` on this revision give 24.5 ppm/C at tt, 22.1 at ss_cold and 26.8 at ff_hot on the extracted core, and the whole circuit adds 25.4 at ff_hot_low and 24.9 at ff_cold_highr (limit 60).
