@@ -171,7 +171,7 @@ def psrr():
 
 
 def line():
-    """line.raw (dc sweep of the supply): vdd, vref."""
+    """line.raw (transient, from the end of wake-up over a slow supply ramp): vdd, vref."""
     plot = load("line.raw")
     vdd, vref = plot.real("vdd"), plot.real("vref")
     if len(vdd) < 2 or abs(vdd.min() - SUPPLY_SPAN[0]) > 1e-6 or abs(vdd.max() - SUPPLY_SPAN[1]) > 1e-6:

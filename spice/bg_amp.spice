@@ -5,7 +5,7 @@ XMNC Y D2 S S sky130_fd_pr__nfet_01v8_lvt w=40.34 l=4 ad=11.7 as=11.7 pd=81.26 p
 XMPC Y PG VM VM sky130_fd_pr__pfet_01v8_lvt w=129.72 l=8 ad=37.62 as=37.62 pd=260 ps=260 $ 1 uA load, a quarter of XMP1
 
 * COMPENSATION
-XCC CM D2 sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, core crossover near 270 kHz at tt
+XCC CM D2 sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, core crossover near 170 kHz at tt
 XRZ Y CM VSS sky130_fd_pr__res_high_po w=1 l=800 $ 260 kohm, its zero near 190 kHz offsets the PG pole
 
 * FOLLOWER

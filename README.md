@@ -41,7 +41,7 @@ The whole circuit is simulated with every block as transistors, the core drawn a
 | Model against transistors | 2 mV | not built | | | pending |
 | Core tempco (signoff/armgap_core.toml) | 60 ppm/C | 26.8 ppm/C | ff_hot | extracted core | met |
 
-The line bench prints the regulation from 1.62 to 1.98 V. No row judges it, so `signoff run` leaves it out, and `signoff sim signoff/armgap.toml line` or `make crossings` runs it. `signoff sim signoff/armgap.toml line` on this revision gives -0.34 mV/V at tt, and the worst of the locked corners is -1.54 mV/V at ss_cold, 0.55 mV over the range. The core's own configuration, signoff/armgap_core.toml, also holds DRC, LVS and the layout fault of the drawn core. doc/core.md describes the core, its mirror and its layout, and doc/failures.md every failed attempt. Everything that is not met or not built is listed in signoff/pending, which CI prints.
+The line bench prints the regulation from 1.62 to 1.98 V. No row judges it, so `signoff run` leaves it out, and `signoff sim signoff/armgap.toml line` or `make crossings` runs it. `signoff sim signoff/armgap.toml line` on this revision gives -0.34 mV/V at tt, and the worst of the locked corners is -1.54 mV/V at ss_cold, 0.56 mV over the range. The bench ramps the supply slowly in a transient, on the schematic with the extracted core. The core's own configuration, signoff/armgap_core.toml, also holds DRC, LVS and the layout fault of the drawn core. doc/core.md describes the core, its mirror and its layout, and doc/failures.md every failed attempt. Everything that is not met or not built is listed in signoff/pending, which CI prints.
 
 ## Use
 

@@ -18,9 +18,9 @@ The loop holds the currents of legs 1 and 2, so a step on the supply moves VR by
 | Source degeneration in res_high_po | divided by 1 + gm·R, about 2.4 for 0.1 V of drop | the 0.1 V leaves the main in triode |
 | Cascode on a bias below VM | multiplied by gds/gm of the cascode, about 1/70 | 0.1 V of vdsat for the cascode |
 
-We chose the cascode. The operating point of the wake bench at ff_hot_low puts 0.18 V on the leg 3 main and 0.20 V on its cascode, each against 0.095 V of vdsat. With the conductances of that operating point, leg 3 falls to 1756 nS × 1123/77400 = 25 nS and leg 1 to 1329 nS × 653/80900 = 11 nS, so the leg 3 term should be about 14 nS × 137 kohm = 2.0 mV/V (54 dB).
+We chose the cascode. The operating point of the wake bench at ff_hot_low (the same probe as in Headroom) puts 0.18 V on the leg 3 main and 0.20 V on its cascode, each against 0.095 V of vdsat. With the conductances of that operating point, leg 3 falls to 1756 nS × 1123/77400 = 25 nS and leg 1 to 1329 nS × 653/80900 = 11 nS, so the leg 3 term should be about 14 nS × 137 kohm = 2.0 mV/V (54 dB).
 
-The AC run by node was repeated at 1 kHz on this revision, from a copy of the psrr deck with 0 V sources in the drains of legs 1 and 3 (a design deck that is not part of the project).
+The AC run by node was repeated at 1 kHz on this revision, from a copy of the psrr deck with 0 V sources in the drains of legs 1 and 3 (a design deck that is not part of the project), on the schematic blocks with the extracted core.
 
 | Corner | Leg 1 | Leg 3 | PC over VM | VR | VREF |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ bg_sense and bg_amp take VM in place of VDD, because their pfets are copies of t
 
 ## Headroom
 
-The mirror and the sense pair use lvt devices. A pfet_01v8 master needs about 1.3 V of VSG at ss_cold, which leaves PG near 0.3 V and no room for the follower. With pfet_01v8_lvt the wake bench reads PG at 0.95 V at ss_cold. The mains are W/L 65 at L 8 (gm/ID 17 at tt, 21 at ss_cold), which keeps their vdsat at 44 to 95 mV over the corners and leaves room for the cascodes. The sense pair works in weak inversion (gm/ID 24) at W/L 40 and L 4.
+The mirror and the sense pair use lvt devices. A pfet_01v8 master needs about 1.3 V of VSG at ss_cold, which leaves PG near 0.3 V and no room for the follower. With pfet_01v8_lvt the wake bench reads PG at 0.95 V at ss_cold in the signoff run of this revision. The mains are W/L 65 at L 8. An operating point of the wake bench on the schematic blocks with the extracted core (a probe of the deck that signoff wrote, before the last rounding of leg 2, leg 4 and MPc) gives them gm/ID 17 at tt and 21 at ss_cold, and vdsat of 44 to 95 mV over tt, ss_cold and ff_hot_low, which leaves room for the cascodes. The sense pair works in weak inversion (gm/ID 24) at W/L 40 and L 4.
 
 ## Spread
 
@@ -114,7 +114,7 @@ The PC release circuit was checked in the 30 samples of the signoff run at tt, b
 
 ## Corners outside CI
 
-`make crossings` runs every bench once at three corners that are not locked, from benches/crossings/armgap_crossings.toml. ss_cold_lowr (ss, 1.62 V, -40 C, low R and C) is the crossing of slow and cold with passives against transistors. ss_hot_low (ss, 1.62 V, 125 C, low R and C) and tt_hot_low (tt, 1.62 V, 125 C) were added after the review of the cascoded mirror, because the leg 3 main and cascode have the least room at the low supply and 125 C. The run of this revision gives these figures.
+`make crossings` runs every bench once at three corners that are not locked, from benches/crossings/armgap_crossings.toml. ss_cold_lowr (ss, 1.62 V, -40 C, low R and C) is the crossing of slow and cold with passives against transistors. ss_hot_low (ss, 1.62 V, 125 C, low R and C) and tt_hot_low (tt, 1.62 V, 125 C) were added after the review of the cascoded mirror, because the leg 3 main and cascode have the least room at the low supply and 125 C. The run of this revision, with the other blocks as schematics and the core extracted, gives these figures.
 
 | Bench | ss_cold_lowr | ss_hot_low | tt_hot_low |
 |---|---|---|---|
@@ -126,13 +126,13 @@ The PC release circuit was checked in the 30 samples of the signoff run at tt, b
 | slow_ramp, VREF | 1.2327 V | 1.2346 V | 1.2329 V |
 | tempco | 23.7 ppm/C | 23.7 ppm/C | 23.5 ppm/C |
 | psrr, 10 kHz and DC | 47.8 and 50.2 dB | 47.3 and 53.3 dB | 46.3 and 53.8 dB |
-| line, slope and span | -1.54 mV/V, 0.55 mV | 0.16 mV/V, 0.09 mV | 0.31 mV/V, 0.11 mV |
+| line, slope and span | -1.54 mV/V, 0.56 mV | 0.16 mV/V, 0.09 mV | 0.31 mV/V, 0.12 mV |
 | loop_core | 70.8 deg at 208 kHz | 69.4 deg at 209 kHz | 73.7 deg at 166 kHz |
 | loop_buffer | 64.3 deg at 6.38 MHz | 58.7 deg at 6.02 MHz | 67.3 deg at 5.20 MHz |
 
 Every block works at these corners, so no case is added to signoff/pending. signoff sim still judges every row at the corners it is given, so the target ends with exit status 1. The supply current row, which holds at tt only, reads 45 to 53 uA at 125 C, and the stretch row psrr_dc is missed as at the locked corners. The tempco bench sweeps temperature itself, so ss_cold_lowr and ss_hot_low give the same figure. The same holds for the line bench at ff_hot and ff_hot_low, which differ in supply only.
 
-Note that the DC rejection is taken at 1.62 V, while the line figure is the mean slope from 1.62 to 1.98 V. The core loses rejection toward the low supply. At ss_cold_lowr the line sweep falls by 2.9 mV/V between 1.62 and 1.63 V, twice its mean slope, which agrees with the 3.1 mV/V of psrr_dc there.
+The line bench wakes the macro at the corner's own supply and then ramps it from 1.62 to 1.98 V over 3.6 ms, a transient in which the ramp itself lifts VREF by about 4 uV. Note that the DC rejection is taken at 1.62 V, while the line figure is the mean slope from 1.62 to 1.98 V. The core loses rejection toward the low supply. At ss_cold_lowr VREF falls by 2.8 mV/V between 1.625 and 1.635 V in that run, twice its mean slope, which agrees with the 3.1 mV/V of psrr_dc there.
 
 ## Layout
 

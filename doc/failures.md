@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, its cause and the fix. Figures are from the schematic, in `signoff sim` runs of the bench named, except the buffer entries. Those came from a block bench of bg_buffer alone, which has since been removed, because loop_buffer, psrr and wake cover the buffer inside the whole circuit at every corner.
+Each entry gives what failed, its cause and the fix. Figures are from the schematic, in `signoff sim` runs of the bench named, until the core was drawn. Figures said to be on the extracted core, and those that give the state now, come from runs with the other blocks as schematics and bg_core extracted, the latter from the signoff run of `make test` on this revision. The buffer entries are the exception. Those came from a block bench of bg_buffer alone, which has since been removed, because loop_buffer, psrr and wake cover the buffer inside the whole circuit at every corner.
 
 ## Core loop oscillated after release
 
