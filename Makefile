@@ -3,8 +3,10 @@ VENV := .venv
 VENV_PYTHON := $(VENV)/bin/python
 TABLES := build/tables
 CORNER ?= tt
+CORNERS := tt,ss_cold,ff_hot,ff_hot_low,ff_cold_highr
+comma := ,
 
-.PHONY: setup tables sizes wake spread-groups spread-long crossings layout layout-plot test signoff pending clean
+.PHONY: setup tables sizes wake model derivation plots area spread-groups spread-long crossings layout layout-plot test signoff pending clean
 
 # SET-UP
 setup: $(VENV)/done
@@ -26,6 +28,28 @@ sizes: $(TABLES)/done
 # MAIN JOB
 wake: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/armgap.toml wake --corner $(CORNER)
+
+# MODEL
+model: setup layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/armgap.toml model --corner $(CORNERS) -j 3 --out build/model
+
+# The table of doc/model.md, from the parameters that the model bench wrote at each corner.
+derivation: model
+	$(VENV_PYTHON) -m armgap.stable_point $(foreach corner,$(subst $(comma), ,$(CORNERS)),build/model/spec/model/$(corner)/parameters.json)
+
+# DATASHEET PLOTS
+# The run folder is cleared first, so that no file of an earlier run reaches the plots.
+# signoff sim judges the tt-only idd row and the stretch psrr_dc row at every corner, and so
+# exits 1 here. Its status is ignored, and a bench that fails leaves no file, which stops the plots.
+plots: setup layout
+	rm -rf build/plots
+	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/armgap.toml model psrr wake ramp \
+	  --corner $(CORNERS) --samples 0 -j 3 --out build/plots
+	$(VENV_PYTHON) -m armgap.plots build/plots/spec doc
+
+# DEVICE AREA BY BLOCK
+area: setup
+	$(VENV_PYTHON) -m armgap.area
 
 # SPREAD BY DEVICE GROUP
 spread-groups: setup

@@ -16,7 +16,9 @@ armgap is a 1.2 V bandgap reference hard macro for SKY130. It runs from 1.62 to 
  PD ───┴ bg_pdctl    PDI, PDB to every block
 ```
 
-The core and its analysis are described in doc/core.md, and the review of the plan in doc/design_review.rst.
+armgap has no logic of its own beyond the power-down inverters, which are transistors in bg_pdctl, so it has no RTL, Icarus bench or OpenROAD flow.
+
+The datasheet is doc/datasheet.md. The core and its analysis are described in doc/core.md, its model and the stable-point derivation in doc/model.md, and the review of the plan in doc/design_review.rst.
 
 ## Results
 
@@ -38,7 +40,7 @@ The whole circuit is simulated with every block as transistors, the core drawn a
 | Settling from a 10 us supply ramp | 20 us | 15.5 us | ff_hot_low | schematic, extracted core | met |
 | Supply current, less the load | 40 uA | 36.5 uA | tt | schematic, extracted core | met |
 | Power-down current | 200 nA | 2.2 nA | ff_hot | schematic, extracted core | met |
-| Model against transistors | 2 mV | not built | | | pending |
+| Model against transistors, -40 to 125 C | 2 mV | 0.37 mV | ff_cold_highr | model against schematic, extracted core | met |
 | Core tempco (signoff/armgap_core.toml) | 60 ppm/C | 26.8 ppm/C | ff_hot | extracted core | met |
 
 The line bench prints the regulation from 1.62 to 1.98 V. No row judges it, so `signoff run` leaves it out, and `signoff sim signoff/armgap.toml line` or `make crossings` runs it. `signoff sim signoff/armgap.toml line` on this revision gives -0.34 mV/V at tt, and the worst of the locked corners is -1.54 mV/V at ss_cold, 0.56 mV over the range. The bench ramps the supply slowly in a transient, on the schematic with the extracted core. The core's own configuration, signoff/armgap_core.toml, also holds DRC, LVS and the layout fault of the drawn core. doc/core.md describes the core, its mirror and its layout, and doc/failures.md every failed attempt. Everything that is not met or not built is listed in signoff/pending, which CI prints.
@@ -52,7 +54,7 @@ make wake    # the wake bench at tt: output voltage, settling time and supply cu
 make test    # the Python tests, signoff on every configuration, then the pending list
 ```
 
-`make wake CORNER=ss_cold` runs another corner. `make layout` draws the core into build/layout, `make crossings` runs every bench at the unlocked corner ss_cold_lowr, and `make spread-groups` splits the spread by device group. `make sizes` prints every device size with the figure that set it, from the gm/ID and Vbe tables that `make tables` builds into build/tables.
+`make wake CORNER=ss_cold` runs another corner. `make layout` draws the core into build/layout, `make crossings` runs every bench at the unlocked corner ss_cold_lowr, and `make spread-groups` splits the spread by device group. `make sizes` prints every device size with the figure that set it, from the gm/ID and Vbe tables that `make tables` builds into build/tables. `make model` runs the model bench at the five corners, `make derivation` prints the stable-point table of doc/model.md from it, `make plots` remakes the plots of the datasheet from simulation, and `make area` prints the device area of each block.
 
 ## Tools
 
@@ -60,7 +62,7 @@ make test    # the Python tests, signoff on every configuration, then the pendin
 |---|---|
 | ngspice 45 | every simulation, one thread a run |
 | SKY130 PDK (sky130A) in $PDK_ROOT | device models |
-| Python 3.11 with venv | measurement code, tables, sizing, layout and tests (numpy, pytest and gdstk are installed into .venv) |
+| Python 3.11 with venv | measurement code, model, tables, sizing, layout, plots and tests (numpy, scipy, sympy, matplotlib, pytest and gdstk are installed into .venv) |
 | Magic, netgen and KLayout | DRC, LVS and extraction of the drawn core, through signoff |
 | Python with the klayout module ($PYTHON_EXE) | the layout plot, `make layout-plot` only |
 | GNU make | the build |

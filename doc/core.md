@@ -69,7 +69,7 @@ The effect was measured on the schematic with an operating point of the whole ma
 | 27 C | +0.76 mV | -0.02 mV | -0.03 mV |
 | 125 C | +1.29 mV | +0.24 mV | -0.02 mV |
 
-The residual grows with temperature because the beta ratio does, and it is absorbed by R4/R3. The asymmetry lowers the branch current by 1.4 %, so R4/R3 moved from 29/3 to 10 to keep the peak of VR near 40 C. The ideal-core derivation in sizing/size.py, which has no mirror or buffer, still gives 9.60. That difference has not been broken down yet, and the stable-point derivation of the model will report it.
+The residual grows with temperature because the beta ratio does, and it is absorbed by R4/R3. The asymmetry lowers the current of leg 2 by 1.4 % and that of legs 1 and 3 by 4.3 % (the model at tt, doc/model.md), so R4/R3 moved from 29/3 to 10 to keep the peak of VR near 40 C. The ideal-core derivation in sizing/size.py, which has no mirror or buffer, still gives 9.60. The stable-point derivation in doc/model.md breaks the difference down, and with R4/R3 at 10 the effective ratio is 9.65 to 9.71 over the corners.
 
 ## Ports
 

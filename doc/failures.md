@@ -130,3 +130,12 @@ The mirror carries about two thirds of the variance, and on its own it gives 0.4
 Summed sample by sample, the group deviations from the nominal VREF match the full run within 0.031 mV rms, so the split is linear at this spread. The root sum of squares still falls 4 % short of the full sigma, because 30 samples leave small chance correlations between the groups.
 
 That table holds for the netlist above only. doc/core.md gives the run on the cascoded mirror. The target prints the commit and the blob of each edited cell file above its table (also in build/spread_groups/table.md). Groups are matched by instance name in armgap/spread_groups.py, and build/spread_groups/groups.txt lists the instances of each group. The target runs on the schematic core (`--schematic`), because the drawn core would otherwise stand in for the group copies of bg_core. One run takes about 7 minutes with 3 simulations at a time.
+
+## First model run at tt
+
+The first run of the model bench at tt gave model.err_mv of 5.30 mV. There were two faults.
+
+- The whole-macro deck set the temperature and then called `reset` after `alterparam`, and `reset` put back the 27 C of the header. Every point of the transistor curve sat at 27 C. The deck now sets the temperature after `reset`.
+- The unit pnp was fitted with an ideal diode law, a base current term and one series resistance, and missed the kit's cell by up to 145 uV over 0.15 to 12 uA. The kit's pnp_05v5 has a reverse Early voltage near 4.4 V, so q1 = 1/(1 - Vbe/VAR) is 1.11 to 1.24 for Vbe of 0.45 to 0.85 V, and a knee current near 0.4 mA, which already bends Vbe at a few microamperes. The Gummel-Poon form of doc/model.md, with both terms and the temperature laws of n and IKF, fits within 2.2 uV.
+
+With both fixed, the run of the model bench at tt gave 0.27 mV.

@@ -1,0 +1,134 @@
+# Model of the core
+
+The model in armgap/model.py computes VREF from the stable point of the core. Its parameters are fitted at each corner by the model bench (armgap/model_bench.py), a signoff command bench that simulates the blocks on the same netlists as every other bench, with bg_core extracted from its layout and the other blocks as schematics. No figure is typed in or carried from one bench to another. The bench then runs the whole macro from -40 to 125 C and prints the largest difference between the two as model.err_mv, the figure of the model row (2 mV at every locked corner).
+
+## Equations
+
+The unit pnp has its base and collector on ground, so a leg current is its emitter current. We use the Gummel-Poon form, because the kit's pnp_05v5 has a reverse Early voltage near 4.4 V and a knee current near 0.4 mA, and an ideal diode law left 145 uV of Vbe error over the fitted range (doc/failures.md).
+
+```
+Ie  = Ic + Ib
+Ic  = Is(T) exp(Vj / (n(T) VT)) / qb
+qb  = q1 (1 + (1 + 4 q2)^nk) / 2,  q1 = 1 / (1 - Vj / VAR),  q2 = Is(T) exp(Vj / (n(T) VT)) / IKF(T)
+Ib  = Is(T) exp(Vj / (n(T) VT)) / beta(T) + Ise(T) exp(Vj / (ne VT))
+Vbe = Vj + Rs Ie
+
+Is(T)   = Is (T/T0)^XTI exp((Eg/k) (1/T0 - 1/T))
+n(T)    = n (1 + tn1 (T - T0) + tn2 (T - T0)^2)
+IKF(T)  = IKF (1 + tk (T - T0))
+beta(T) = beta (T/T0)^XTB
+Ise(T)  = Ise (Is(T)/Is)^(1/ne) (T/T0)^-XTB
+```
+
+R3 and R4 follow R(T) = R0 (1 + tc1 (T - T0) + tc2 (T - T0)^2), with T0 = 27 C. Leg 2 carries a·I1 into R3 and the eight units of Q2, and leg 3 carries b·I1 into R4 and the unit Q3. The loop settles where the sense pair balances, with VA - VB equal to the pair's offset Vos. The buffer adds its own offset.
+
+```
+Vbe(I1) - Vbe(a I1 / 8) = a I1 R3 + Vos
+VR   = Vbe(b I1) + b I1 R4
+VREF = VR + Vbuffer
+```
+
+## Block benches
+
+| Deck | Blocks | What it gives |
+|---|---|---|
+| devices | unit pnp (kit cell), bg_core | Vbe, Ic and Ib of the unit at 24 currents from 0.1 to 20 uA and every 5 C, and R3 and R4 between the drawn core's own nets VB, E2, VR and E3 at 4 uA |
+| mirror | bg_mirror, bg_sense, bg_buffer | a, b, Vos and the buffer offset at 13 temperatures and at 1.62, 1.8 and 1.98 V |
+| macro | the whole macro | VREF and VR 30 us after PD release, at the same temperatures and supplies |
+| mismatch | 24 copies of bg_core with the kit's mismatch on | sigma of the unit Vbe, of Vbe1 - Vbe2 and of R4/R3 |
+| noise | the whole macro | output noise from 0.1 Hz to 100 kHz (armgap/noise.py) |
+
+The pnp is fitted from 0.15 to 12 uA, which covers Q1 and Q3 (I1 is 2.7 uA at ff_cold_highr and 5.7 uA at ff_hot, at the corner temperature) and the Q2 units at an eighth of that. The mirror bench sinks the master current from PG, as the follower does, holds VA and VB at the model's Vbe1 and VR at the model's VR, and sweeps VA - VB by 1 mV either way. Vos is where MNb carries exactly the current of leg 2. D2 is held at D1 by a controlled source, which assumes that the potential matching of the core is exact. The bench runs three passes, each with the master current that gives the model's I1 in leg 1.
+
+The fitted unit agrees with the kit's cell within 1.6 to 2.8 uV over the fitted range, and Q1 and the Q2 bank of the drawn core agree with it within 1.5 uV. The figures below come from `make derivation`, which runs the model bench at the five locked corners with `signoff sim`.
+
+| Parameter | tt | ss_cold | ff_hot | ff_cold_highr |
+|---|---|---|---|---|
+| n | 1.00108 | 1.00102 | 1.00110 | 1.00108 |
+| XTI | 5.008 | 5.007 | 5.009 | 5.010 |
+| Eg | 1.1247 eV | 1.1248 eV | 1.1247 eV | 1.1247 eV |
+| VAR | 4.41 V | 4.38 V | 4.42 V | 4.41 V |
+| IKF | 414 uA | 409 uA | 419 uA | 419 uA |
+| beta at 27 C | 18.2 | 23.4 | 14.7 | 14.7 |
+| Rs | 18.4 ohm | 16.1 ohm | 20.6 ohm | 20.7 ohm |
+| R3 at 27 C | 13.45 kohm | 15.18 kohm | 11.57 kohm | 15.41 kohm |
+| tc1 of R3 | 466 ppm/C | 466 ppm/C | 465 ppm/C | 466 ppm/C |
+| R4/R3 | 10.000 | 10.000 | 10.000 | 10.000 |
+
+ff_hot_low has the process and passives of ff_hot, so its fit is the same.
+
+## Agreement
+
+| Corner | Largest VREF difference | Model minus transistors | VR difference |
+|---|---|---|---|
+| tt | 0.27 mV | -0.27 to -0.15 mV | 0.27 mV |
+| ss_cold | 0.18 mV | -0.18 to -0.07 mV | 0.18 mV |
+| ff_hot | 0.36 mV | -0.36 to -0.21 mV | 0.36 mV |
+| ff_hot_low | 0.21 mV | -0.21 to -0.09 mV | 0.21 mV |
+| ff_cold_highr | 0.37 mV | -0.37 to -0.23 mV | 0.37 mV |
+
+The model row is met at every corner, within the 0.5 mV that we aimed at. The model sits low at every temperature. We have not split that residual. The mirror bench holds D2 at D1, while the tempco bench reads D1 - D2 between 1.1 and 4.8 mV in the whole circuit, and that difference is a candidate. doc/vref_temperature.png overlays both at every corner.
+
+Against the supply, the model gives the slope that the mirror and the buffer alone would give, and misses the part that comes through the potential matching.
+
+| Corner | Model | Transistors |
+|---|---|---|
+| tt | -0.69 mV/V | -0.34 mV/V |
+| ss_cold | -1.96 mV/V | -1.54 mV/V |
+| ff_hot | +0.33 mV/V | +0.67 mV/V |
+| ff_cold_highr | -1.13 mV/V | -0.70 mV/V |
+
+## Spread
+
+The model takes the sigma of the unit Vbe of Q3, of Vbe1 - Vbe2 and of R4/R3 from the mismatch deck, and weighs each by its effect on VR at the stable point. At tt this gives 1.67 mV (0.135 %), of which Vbe1 - Vbe2 gives 0.65 mV, R4/R3 1.54 mV and Vbe3 0.06 mV. `make spread-groups` gave 0.69 mV for Q1, Q2 and Q3 and 2.08 mV for R3 and R4 on the schematic core (doc/core.md). The resistor term of the model is 26 % lower. A sigma from 24 copies scatters by about 15 %, and one from the 30 samples of the group run by about 13 %, so the two differ by 1.3 times their combined scatter. The whole mismatch run gives 0.386 % on 30 samples and 0.452 % on 200, so by the model the pnps and resistors carry about a tenth of the variance (a sixth by the group run), and the mirror legs and the sense pair most of the rest.
+
+## Noise
+
+The noise deck runs .noise on the whole macro with the sparse solver, because KLU refuses .noise in this ngspice. The operating point is checked first.
+
+| Corner | 1 Hz | 1 kHz | 100 kHz | 0.1 to 10 Hz | 10 Hz to 100 kHz | Poly resistors at 1 kHz |
+|---|---|---|---|---|---|---|
+| tt | 31.7 uV/√Hz | 1.08 uV/√Hz | 431 nV/√Hz | 68.0 uV rms | 163 uV rms | 2.2 % |
+| ss_cold | 32.0 uV/√Hz | 1.08 uV/√Hz | 364 nV/√Hz | 68.8 uV rms | 150 uV rms | 1.9 % |
+| ff_hot | 30.6 uV/√Hz | 1.08 uV/√Hz | 520 nV/√Hz | 65.9 uV rms | 183 uV rms | 2.6 % |
+| ff_hot_low | 30.5 uV/√Hz | 1.08 uV/√Hz | 517 nV/√Hz | 65.7 uV rms | 182 uV rms | 2.6 % |
+| ff_cold_highr | 40.5 uV/√Hz | 1.33 uV/√Hz | 381 nV/√Hz | 87.0 uV rms | 170 uV rms | 1.2 % |
+
+The flicker noise of the pnps dominates. At tt and 1 Hz, Q1 gives 59 % of the output noise power and each Q2 unit about 4 %, because the noise of Vbe1 - Vbe2 reaches VR with the gain of about (R4/R3)·b/a. The poly resistors contribute 2.2 % of the power at 1 kHz. Of the 18 % from MOS devices, the mirror gives 8.9 %, the sense pair 5.0 % and the buffer 3.9 %. noise_contributors.csv in each run folder lists every device.
+
+## Stable point
+
+armgap/stable_point.py derives the stable point with sympy and splits VR less the classical form into terms. It checks that the terms add up to the whole difference, and the model bench prints each term at its corner from the figures of the fit.
+
+```
+VA = n VT ln(alpha1 I1 / Is)
+VB = a I1 R3 + n VT ln(alpha2 a I1 / (N Is))
+VA - VB = Vos
+I1 = (n VT ln(N alpha1 / (a alpha2)) - Vos) / (a R3)
+VR = Vbe3 + b R4 I1
+
+VR - (Vbe3 + (R4/R3) VT ln N) = legs + base + ideality + offset
+legs     = (R4/R3) VT ((b/a) (ln N - ln a) - ln N)
+base     = (b/a) (R4/R3) VT ln(alpha1 / alpha2)
+ideality = (b/a) (R4/R3) (n - 1) VT ln(N alpha1 / (a alpha2))
+offset   = -(b/a) (R4/R3) Vos
+```
+
+Here alpha = beta/(1 + beta) is the collector share of each unit at its own current, and N = 8. Is cancels, so I1 does not depend on the saturation current. Each term is the change of the difference when its parameters leave their ideal values, in the order above. The bench passes an effective n, the one that gives the model's own Vbe1 - Vbe2, so the ideality term also carries the Early effect, the knee and the series resistance of the pnp. Vbe3 is taken at the actual current of leg 3 in both forms.
+
+I1 scales with 1/R3 alone. A step s of R3 gives dI1/I1 = -s/(1 + s) and dVR = -b R4 I1 s/(1 + s) - n VT ln(1 + s). A common step of R3 and R4 leaves only -n VT ln(1 + s) from Vbe3. A temperature coefficient that R3 and R4 share is part of the design, so only a difference d between them is applied, with s = d (T - T0). The rows use s = 1 % and d = 100 ppm/C.
+
+| Departure | tt | ss_cold | ff_hot | ff_hot_low | ff_cold_highr |
+|---|---|---|---|---|---|
+| Leg ratios a and b | -24.46 mV | -17.66 mV | -33.14 mV | -33.13 mV | -19.41 mV |
+| Base currents | +0.58 mV | +1.17 mV | +0.06 mV | +0.06 mV | +1.01 mV |
+| Ideality n | +6.58 mV | +3.72 mV | +12.61 mV | +12.61 mV | +3.70 mV |
+| Offset of the sense pair | +0.003 mV | +0.007 mV | -0.003 mV | -0.003 mV | -0.001 mV |
+| VR less the classical form | -17.29 mV | -12.76 mV | -20.47 mV | -20.46 mV | -14.70 mV |
+| Effective R4/R3, (VR - Vbe3)/(VT ln N) | 9.678 | 9.695 | 9.713 | 9.713 | 9.648 |
+| R3 up 1 % | -5.41 mV, I1 -0.99 % | -4.21 mV, I1 -0.99 % | -7.21 mV, I1 -0.99 % | -7.21 mV, I1 -0.99 % | -4.19 mV, I1 -0.99 % |
+| R3 and R4 up 1 % | -0.26 mV, I1 -0.99 % | -0.20 mV, I1 -0.99 % | -0.35 mV, I1 -0.99 % | -0.35 mV, I1 -0.99 % | -0.20 mV, I1 -0.99 % |
+| R3 at 100 ppm/C above R4, at -40 C | +2.86 mV, I1 +0.67 % | corner | +7.15 mV, I1 +1.68 % | +7.15 mV, I1 +1.68 % | corner |
+| R3 at 100 ppm/C above R4, at 125 C | -7.04 mV, I1 -0.97 % | -11.79 mV, I1 -1.62 % | corner | corner | -11.74 mV, I1 -1.62 % |
+
+The leg term is the largest. Leg 2 is drawn 3 % wider than leg 1 on purpose (doc/core.md, Weak current asymmetry), which lowers I1 by the factor a and takes ln a from the logarithm. Leg 3 runs between 0.37 % below leg 1 (ff_hot) and 0.07 % above it (ss_cold). The base term is small, because the betas of Q1 and of a Q2 unit differ by only 0.4 % (ff_hot) to 7.5 % (ss_cold) at these currents. The offset of the sense pair is a few microvolts at every corner, so its equal current densities hold. With R4/R3 drawn at 10, the effective ratio is 9.65 to 9.71, close to the 9.60 that the ideal-core sizing in sizing/size.py asks for, so these terms account for the difference that doc/core.md left open. A common drift of R3 and R4 costs only the Vbe3 term, a quarter of a millivolt for 1 %. `make derivation` prints this table and the equations.
