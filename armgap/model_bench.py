@@ -1,14 +1,14 @@
 import dataclasses
 import json
 import os
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from armgap import model, noise, rawfile, stable_point
+from armgap import model, noise, post, rawfile, stable_point
+from sizing import ngspice
 from armgap.model import Legs
 
 TEMPERATURES = [-40.0, -25.0, -10.0, 5.0, 20.0, 27.0, 35.0, 50.0, 65.0, 80.0, 95.0, 110.0, 125.0]
@@ -22,7 +22,6 @@ MISMATCH_COPIES = 24
 MIRROR_PASSES = 3
 LEG_CLOSURE = 0.01                     # leg 1 of the last pass against the model's I1
 SETTLE_BAND = 50e-6                    # VREF change over the last 2 us, V
-VREF_WINDOW = (1.15, 1.27)
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 
 
@@ -61,16 +60,18 @@ class Setting:
 def simulate(setting, name, lines):
     deck = setting.folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    log = setting.folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+    log = deck.with_suffix(".log")
+    try:
+        text = ngspice.run(deck)
+    except RuntimeError as error:
+        raise BenchError(str(error)) from None
     for line in text.splitlines():
         if line.lower().startswith("error"):
             raise BenchError(f"{log}: {line.strip()}")
+
+        # A failed operating point silently becomes a transient one, so no DC figure may be read after it.
+        if "transient op" in line.lower():
+            raise BenchError(f"{log}: the operating point failed ({line.strip()})")
 
 
 def load(setting, name):
@@ -266,7 +267,7 @@ def macro(setting, conditions):
         plot = load(setting, f"macro_{index}.raw")
         time, vref, vr = plot.real("time"), plot.real("vref"), plot.real("xdut.xopen.vr")
         earlier = np.interp(time[-1] - 2e-6, time, vref)
-        if not VREF_WINDOW[0] <= vref[-1] <= VREF_WINDOW[1]:
+        if not post.VREF_WINDOW[0] <= vref[-1] <= post.VREF_WINDOW[1]:
             raise BenchError(f"macro_{index}.raw: VREF = {vref[-1]:.4f} V at {celsius} C and {vdd} V")
         if abs(vref[-1] - earlier) > SETTLE_BAND:
             raise BenchError(f"macro_{index}.raw: VREF still moves by {abs(vref[-1] - earlier) * 1e6:.0f} uV "

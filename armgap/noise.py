@@ -7,10 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from armgap import rawfile
+from armgap import post, rawfile
 
 ROOT = Path(__file__).resolve().parents[1]
-VREF_WINDOW = (1.15, 1.27)              # V
 SWEEP = (0.1, 100e3)                    # Hz
 POINTS_PER_DECADE = 50
 SPOT_FREQUENCIES = {"noise_1hz_nv": 1.0, "noise_1khz_nv": 1e3, "noise_100khz_nv": 100e3}
@@ -261,14 +260,10 @@ def resistor_share(rows, total_power):
 # RUN
 
 def check_operating_point(vref):
-    vref = np.asarray(vref, dtype=float)
-    if vref.shape != (1,):
-        raise NoiseError(f"operating point has {vref.size} values of VREF, expected 1")
-    value = float(vref[0])
-    if not np.isfinite(value) or not VREF_WINDOW[0] <= value <= VREF_WINDOW[1]:
-        raise NoiseError(f"operating point VREF = {value:.4f} V is outside {VREF_WINDOW[0]} to "
-                         f"{VREF_WINDOW[1]} V, so the noise run would be meaningless")
-    return value
+    try:
+        return post.check_vref(vref, "noise_op.raw")
+    except post.BenchError as error:
+        raise NoiseError(str(error)) from None
 
 
 def _point(frequency, at):

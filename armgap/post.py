@@ -37,16 +37,21 @@ def load(name):
     return rawfile.read_single(path)
 
 
-def operating_vref(name):
-    plot = load(name)
-    vref = plot.real("vref")
-    if len(vref) != 1:
-        raise BenchError(f"{plot.path}: operating point has {len(vref)} points, expected 1")
+def check_vref(vref, source):
+    """The one VREF of an operating point, inside the vref_all window."""
+    vref = np.asarray(vref, dtype=float)
+    if vref.shape != (1,):
+        raise BenchError(f"{source}: operating point has {vref.size} values of VREF, expected 1")
     value = float(vref[0])
     if not np.isfinite(value) or not VREF_WINDOW[0] <= value <= VREF_WINDOW[1]:
-        raise BenchError(f"{plot.path}: operating point VREF = {value:.4f} V is outside "
+        raise BenchError(f"{source}: operating point VREF = {value:.4f} V is outside "
                          f"{VREF_WINDOW[0]} to {VREF_WINDOW[1]} V, the small-signal result would be meaningless")
     return value
+
+
+def operating_vref(name):
+    plot = load(name)
+    return check_vref(plot.real("vref"), plot.path)
 
 
 def frequency_axis(plot):

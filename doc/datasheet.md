@@ -62,7 +62,7 @@ The model bench runs the whole macro at 13 temperatures from -40 to 125 C and co
 | ff_hot_low | 52.2 uA | 2.2 nA |
 | ff_cold_highr | 26.5 uA | 0.08 nA |
 
-The supply current row is specified at tt alone. At 125 C on the fast corners the mirror's lvt devices and the PTAT branch current raise it to 53 uA. The power-down current is the larger of the two power-down windows of the wake bench.
+The supply current row is specified at tt alone. At 125 C on the fast corners it rises to 53 uA, because the branch currents are PTAT (the model bench gives 5.7 uA in leg 1 at ff_hot against 3.9 uA at tt). The power-down current is the larger of the two power-down windows of the wake bench.
 
 ## Start-up and power-down timing
 
@@ -120,7 +120,7 @@ The drawn core is 5.4 times the area of its devices, because it also holds dummy
 | Figures | Run |
 |---|---|
 | Results table | `signoff run` of signoff/armgap.toml and signoff/armgap_core.toml in `make test` |
-| Model, output against temperature, model line regulation, noise | the model bench, `make model` (signoff sim at the five corners) |
-| Supply and power-down current per corner, timing and peaks | the wake and ramp benches of `make plots` |
+| Model, output against temperature, line regulation of the model and of the transistors, noise | the model bench, `make model` (signoff sim at the five corners, model against the schematic blocks with the extracted core) |
+| Supply and power-down current per corner, timing and peaks | the wake and ramp benches of `make plots` (schematic blocks, extracted core) |
 | Device area | `make area`, from the netlists in spice/ |
 | Plots | `make plots` (layout plot `make layout-plot`) |

@@ -38,9 +38,9 @@ VREF = VR + Vbuffer
 | mismatch | 24 copies of bg_core with the kit's mismatch on | sigma of the unit Vbe, of Vbe1 - Vbe2 and of R4/R3 |
 | noise | the whole macro | output noise from 0.1 Hz to 100 kHz (armgap/noise.py) |
 
-The pnp is fitted from 0.15 to 12 uA, which covers Q1 and Q3 (I1 is 2.7 uA at ff_cold_highr and 5.7 uA at ff_hot, at the corner temperature) and the Q2 units at an eighth of that. The mirror bench sinks the master current from PG, as the follower does, holds VA and VB at the model's Vbe1 and VR at the model's VR, and sweeps VA - VB by 1 mV either way. Vos is where MNb carries exactly the current of leg 2. D2 is held at D1 by a controlled source, which assumes that the potential matching of the core is exact. The bench runs three passes, each with the master current that gives the model's I1 in leg 1.
+The pnp is fitted from 0.15 to 12 uA, which covers Q1 and Q3 (I1 is 2.7 uA at ff_cold_highr and 5.7 uA at ff_hot, at the corner temperature) and the Q2 units at an eighth of that. These decks hold no self-biased loop, since every current is forced, so they use DC sweeps and an operating point, and the bench fails if ngspice reports a failed operating point. The macro deck starts every point from power-down in a transient. The mirror bench sinks the master current from PG, as the follower does, holds VA and VB at the model's Vbe1 and VR at the model's VR, and sweeps VA - VB by 1 mV either way. Vos is where MNb carries exactly the current of leg 2. D2 is held at D1 by a controlled source, which assumes that the potential matching of the core is exact. The bench runs three passes, each with the master current that gives the model's I1 in leg 1.
 
-The fitted unit agrees with the kit's cell within 1.6 to 2.8 uV over the fitted range, and Q1 and the Q2 bank of the drawn core agree with it within 1.5 uV. The figures below come from `make derivation`, which runs the model bench at the five locked corners with `signoff sim`.
+Every figure from here on comes from `make derivation`, which runs the model bench at the five locked corners with `signoff sim`, on bg_core extracted and the other blocks as schematics, unless it names another run. The signoff run of `make test` runs the same bench and gives the same model.err_mv. The fitted unit agrees with the kit's cell within 1.6 to 2.8 uV over the fitted range, and Q1 and the Q2 bank of the drawn core agree with it within 1.5 uV.
 
 | Parameter | tt | ss_cold | ff_hot | ff_cold_highr |
 |---|---|---|---|---|
