@@ -6,7 +6,7 @@ CORNER ?= tt
 CORNERS := tt,ss_cold,ff_hot,ff_hot_low,ff_cold_highr
 comma := ,
 
-.PHONY: setup tables sizes wake model derivation plots area spread-groups spread-long crossings layout layout-plot test signoff pending clean
+.PHONY: setup tables sizes wake model derivation plots margins area spread-groups spread-long crossings layout layout-plot test signoff pending clean
 
 # SET-UP
 setup: $(VENV)/done
@@ -38,14 +38,19 @@ derivation: model
 	$(VENV_PYTHON) -m armgap.stable_point $(foreach corner,$(subst $(comma), ,$(CORNERS)),build/model/spec/model/$(corner)/parameters.json)
 
 # DATASHEET PLOTS
-# The run folder is cleared first, so that no file of an earlier run reaches the plots.
-# signoff sim judges the tt-only idd row and the stretch psrr_dc row at every corner, and so
-# exits 1 here. Its status is ignored, and a bench that fails leaves no file, which stops the plots.
+# The run folder is cleared first, so that no file of an earlier run reaches the plots. signoff run
+# judges each row at its own corners, so the target fails only when a bench fails or a row is missed.
 plots: setup layout
 	rm -rf build/plots
-	-PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/armgap.toml model psrr wake ramp \
-	  --corner $(CORNERS) --samples 0 -j 3 --out build/plots
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/armgap.toml --only spec -j 3 --out build/plots
 	$(VENV_PYTHON) -m armgap.plots build/plots/spec doc
+
+# PULSE AND LINE
+# No row uses these two benches, so signoff sim judges nothing and fails only when a bench fails.
+# The wake, ramp and dropout figures of the datasheet come from the signoff run of make test.
+margins: setup layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/armgap.toml pulse line \
+	  --corner $(CORNERS) --samples 0 -j 3 --out build/margins
 
 # DEVICE AREA BY BLOCK
 area: setup
@@ -61,18 +66,25 @@ spread-long: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/armgap.toml wake --corner tt --samples 200 -j 6 --out build/spread_long
 
 # CORNERS OUTSIDE CI
-# These corners are not locked, so they have their own configuration and no row is judged there.
+# The crossing configuration adds three corners to the locked five. signoff run judges every row at
+# all eight, and the benches that no row uses run at the three crossings alone.
 crossings: setup layout
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/crossings/armgap_crossings.toml \
-	  wake ramp slow_ramp tempco psrr line loop_core loop_buffer --corner ss_cold_lowr,ss_hot_low,tt_hot_low --samples 0 -j 3 --out build/crossings
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run benches/crossings/armgap_crossings.toml --only spec -j 3 \
+	  --out build/crossings
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/crossings/armgap_crossings.toml pulse line \
+	  --corner ss_cold_lowr,ss_hot_low,tt_hot_low --samples 0 -j 3 --out build/crossings_margins
 
 # LAYOUT
 layout: setup
 	$(VENV_PYTHON) layout/bg_core.py --out build/layout
+	$(VENV_PYTHON) layout/bg_mirror.py --out build/layout
+	$(VENV_PYTHON) layout/bg_sense.py --out build/layout
 
 # The plot needs the klayout module, which the EDA Python has and the venv does not.
 layout-plot: layout
 	$(or $(PYTHON_EXE),$(PYTHON)) layout/plot.py build/layout/bg_core.gds doc/bg_core_layout.png
+	$(or $(PYTHON_EXE),$(PYTHON)) layout/plot.py build/layout/bg_mirror.gds doc/bg_mirror_layout.png --width 900
+	$(or $(PYTHON_EXE),$(PYTHON)) layout/plot.py build/layout/bg_sense.gds doc/bg_sense_layout.png --width 900
 
 # TESTS AND SIGN-OFF
 # Each stage prints its own time, so that a slow stage shows in the CI log.

@@ -122,6 +122,31 @@ def settling_time(time, value, start, end, window=(1.15, 1.27), band=0.005):
     return float(t[last] + fraction * (t[last + 1] - t[last]) - start)
 
 
+def excursions(time, value, start, end, window=(1.15, 1.27)):
+    """Overshoot and later undershoot of a release, each in percent of the
+    final value at end. The overshoot is the highest point after start. The
+    undershoot is the lowest point after the trace first reaches its final
+    value, and is zero when it never comes back below it."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    _finite("excursions", time, value)
+    _increasing("excursions", time)
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasurementError(f"excursions: window {start:g} to {end:g} s is not inside the trace")
+
+    final = value_at(time, value, end)
+    if not window[0] <= final <= window[1]:
+        raise MeasurementError(f"excursions: final value {final:.4f} V at {end * 1e6:.3f} us is outside "
+                               f"{window[0]:g} to {window[1]:g} V")
+
+    inner = (time > start) & (time <= end)
+    v = np.concatenate((value[inner], [final]))
+    peak = (v.max() - final) / final * 100.0
+    reached = np.nonzero(v >= final)[0][0]
+    dip = max(0.0, (final - v[reached:].min()) / final * 100.0)
+    return float(peak), float(dip)
+
+
 # SUPPLY REJECTION
 
 def _rejection_db(vdd, vref):

@@ -14,6 +14,7 @@ PSRR_FREQUENCY = 10e3             # Hz
 DC_FREQUENCY = 10.0               # highest frequency taken as DC, Hz
 RAMP_START = 0.010                # VDD level that starts the ramp, V
 SUPPLY_SPAN = (1.62, 1.98)        # V
+DROPOUT_SHIFTS = (1e-3, 5e-3)     # VREF moves that define dropout, V
 PD_LEVEL_BAND = 1e-4              # of VDD, PD still at its old level
 
 
@@ -108,6 +109,7 @@ def wake():
     falling, rising = pd_edges(time, pd, vdd)
 
     settle = []
+    excursions = []
     leakage = []
     for release in falling:
         later = rising[rising > release]
@@ -117,6 +119,7 @@ def wake():
             end = float(time[-1])
         try:
             settle.append(measure.settling_time(time, vref, release, end, VREF_WINDOW))
+            excursions.append(measure.excursions(time, vref, release, end, VREF_WINDOW))
         except MeasurementError as error:
             raise MeasurementError(f"release at {release * 1e6:.3f} us: {error}") from None
 
@@ -124,26 +127,44 @@ def wake():
         leakage.append(measure.value_at(time, idd, asleep))
 
     figures = [("settle_us", value * 1e6) for value in settle]
+    figures += [("peak_pct", peak) for peak, _ in excursions]
+    figures += [("dip_pct", dip) for _, dip in excursions]
     figures += [("ipd_na", value * 1e9) for value in leakage]
     figures += [
         ("vref_v", vref[-1]),
         ("idd_ua", (idd[-1] - iload[-1]) * 1e6),
         ("pg_v", pg[-1]),
+        ("pg_min_v", pg.min()),
         ("pair_vds_v", pair_vds[-1]),
     ]
     return figures
 
 
+def pulse():
+    """pulse.raw (transient): time, vref, pd, vdd, pg. Figures of the last release."""
+    plot = load("pulse.raw")
+    time = plot.real("time")
+    vref, pd, vdd, pg = (plot.real(name) for name in ("vref", "pd", "vdd", "pg"))
+    falling, rising = pd_edges(time, pd, vdd)
+    if len(falling) < 2 or len(rising) < 1:
+        raise MeasurementError("PD has no pulse after the first release")
+    release, end = float(falling[-1]), float(time[-1])
+    settle = measure.settling_time(time, vref, release, end, VREF_WINDOW)
+    peak, dip = measure.excursions(time, vref, release, end, VREF_WINDOW)
+    return [("settle_us", settle * 1e6), ("peak_pct", peak), ("dip_pct", dip), ("pg_min_v", pg.min())]
+
+
 def ramp():
-    """ramp.raw (transient): time, vref, vdd."""
+    """ramp.raw (transient): time, vref, vdd, pg."""
     plot = load("ramp.raw")
     time = plot.real("time")
-    vref, vdd = plot.real("vref"), plot.real("vdd")
+    vref, vdd, pg = plot.real("vref"), plot.real("vdd"), plot.real("pg")
     starts = measure.crossings(time, vdd, RAMP_START, +1)
     if len(starts) == 0:
         raise MeasurementError(f"VDD never rises through {RAMP_START * 1e3:g} mV, so the ramp start is unknown")
     settle = measure.settling_time(time, vref, starts[0], float(time[-1]), VREF_WINDOW)
-    return [("settle_us", settle * 1e6)]
+    peak, dip = measure.excursions(time, vref, starts[0], float(time[-1]), VREF_WINDOW)
+    return [("settle_us", settle * 1e6), ("peak_pct", peak), ("dip_pct", dip), ("pg_min_v", pg.min())]
 
 
 def slow_ramp():
@@ -191,6 +212,26 @@ def line():
     return [("line_mv_v", slope * 1e3), ("line_span_mv", (vref.max() - vref.min()) * 1e3)]
 
 
+def dropout():
+    """dropout.raw (transient, a slow supply ramp down from the settled top): vdd, vref.
+    The reference is VREF at the first point, at the top of the ramp."""
+    plot = load("dropout.raw")
+    vdd, vref = plot.real("vdd"), plot.real("vref")
+    if len(vdd) < 2 or np.any(np.diff(vdd) > 1e-9):
+        raise BenchError(f"{plot.path}: the supply does not fall monotonically")
+    if not VREF_WINDOW[0] <= vref[0] <= VREF_WINDOW[1]:
+        raise BenchError(f"{plot.path}: VREF = {vref[0]:.4f} V at the top of the ramp is outside "
+                         f"{VREF_WINDOW[0]} to {VREF_WINDOW[1]} V")
+    figures = []
+    for shift in DROPOUT_SHIFTS:
+        moved = np.nonzero(np.abs(vref - vref[0]) > shift)[0]
+        if len(moved) == 0:
+            raise BenchError(f"{plot.path}: VREF never moves by {shift * 1e3:g} mV, "
+                             f"so the ramp does not reach dropout")
+        figures.append((f"vdd_{shift * 1e3:g}mv_v", vdd[moved[0]]))
+    return figures
+
+
 def loop():
     """loop_op.raw: vref. loop_ac1.raw and loop_ac2.raw (ac, runs 1 and 2 of
     measure.tian_loop_gain): frequency, probe_v, probe_i."""
@@ -211,10 +252,12 @@ def loop():
 BENCHES = {
     "wake": wake,
     "ramp": ramp,
+    "pulse": pulse,
     "slow_ramp": slow_ramp,
     "tempco": tempco,
     "psrr": psrr,
     "line": line,
+    "dropout": dropout,
     "loop": loop,
 }
 

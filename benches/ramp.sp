@@ -19,7 +19,7 @@ xdut vdd 0 pd vref armgap
 cload vref 0 5p
 rload vref 0 100k
 
-.save v(vref) v(vdd)
+.save v(vref) v(vdd) v(xdut.pg)
 
 * Gear integration, because trapezoidal ringing on the supply current swamps the power-down reading.
 .option method=gear
@@ -29,6 +29,7 @@ set num_threads=1
 tran 10n 41u
 let vref = v(vref)
 let vdd = v(vdd)
-write ramp.raw vref vdd
+let pg = v(xdut.pg)
+write ramp.raw vref vdd pg
 .endc
 .end

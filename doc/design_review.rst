@@ -131,3 +131,99 @@ and doc/core.md. Each case below was then checked by a run.
      - low
      - No change. Q sits 37 to 41 mV below VM in all 30 samples at tt, so XMPZ stays off.
      - the spread run's 30 samples, checked once by probing Q (doc/core.md).
+
+Drawn blocks
+------------
+
+The plan for drawing every block and assembling the macro was read by one reviewer who had only the specification,
+the plan, the locked limits, the project as it stood and the sign-off tool's documentation. No simulation was run. The
+cases below are that review's, with the fixes made while the mirror and the sense pair were drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The mirror's circuit fault patches only the schematic, but a drawn block is simulated from its extraction, so
+       the faulted copy runs the healthy mirror and tempco stays met.
+     - high
+     - tests/faults/cascode_bias_gate_on_pg.patch makes the same slip in layout/bg_mirror.py, and its entry rebuilds
+       the layout (``build = "make layout"``). The faults that remain for bg_amp, bg_buffer, bg_startup and bg_pdctl
+       get the same treatment when those blocks are drawn.
+     - the faults check of signoff/armgap.toml (spec:tempco must fail).
+   * - The cascodes have their bodies on their own sources, so one common-centroid array in one n-well joins X1, X2
+       and X3 and fails LVS. The sense pair likewise has two body nets.
+     - high
+     - The mains form one array on VM, and each cascode, the header and XMPZ sit in n-wells of their own. MNa, MNb
+       are drawn as A, B, A isolated p-well pockets in deep n-well, and MNr and XMK have pockets of their own.
+     - LVS of signoff/armgap_mirror.toml and signoff/armgap_sense.toml.
+   * - The spread row is met on a lucky draw, 0.386 % on 30 samples against 0.452 % on 200, and new instances in a
+       drawn block draw anew.
+     - high
+     - Every device on PG is 1.5 times wider, the R3 and R4 segments have four times the area and the buffer pair
+       about twice. ``make spread-long`` gives SPREAD_LONG_FIGURE on 200 samples with the core, mirror and sense pair
+       drawn and extracted.
+     - the spread rows of signoff/armgap.toml and signoff/armgap_sense.toml, and ``make spread-long``.
+   * - A dropout aim of 1.45 V is below the floor of the cascoded leg 3 at ff_hot, near 1.53 V, and psrr_dc is set by
+       leg 3 against leg 1, not by dropout.
+     - medium
+     - The dropout bench prints the supply at which VREF has moved 1 mV and 5 mV, and a row of signoff/armgap.toml
+       holds the 1 mV figure at 1.55 V or lower at every locked corner. psrr_dc stays pending with its breakdown.
+     - the dropout row at every corner, and stretch_psrr_dc in signoff/pending.
+   * - ``make crossings`` and ``make plots`` cannot exit 0 through ``signoff sim``, because ``--corner`` replaces each
+       row's own corners and the tt-only supply current row is then judged at 125 C.
+     - medium
+     - Both targets call ``signoff run CONFIG --only spec``, which honours each row's corners and stretch flag, and
+       run the benches that no row uses through ``signoff sim``, which judges nothing there.
+     - ``make plots`` and ``make crossings`` on this revision (doc/core.md).
+
+Wake and spread changes
+-----------------------
+
+The power-down tie of PG (XMNPG), the degenerated kick, the clamp XMK, the faster gain stage and the wider PG devices
+changed the architecture, so they were reviewed by a reviewer who had only the specification and doc/core.md, and who
+worked the cases by hand and with single kit devices in ngspice. The note was corrected where the review found it wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - XMK conducts only about 0.5 V above D1 at ff_cold_highr, so S can still rise to D2 less VGS(MNc), above the
+       level Y needs, and MNf keeps sinking after an overshoot. At ss_cold D2 has too little room above D1 for XMK to
+       conduct at all.
+     - medium
+     - No change. XMK is kept because it took the wake peak at ff_cold_highr from 6.9 to 3.4 % and the dip from 12 to
+       4 % in the runs of doc/failures.md. Holding S with a 4 uA sink (MNr twice as wide) took ff_cold_highr to 0.5 %
+       on the schematics but ff_hot_low to 10.8 % and the ramp at ss_cold to 18.7 us, so it was not taken. The wake
+       aim stays in signoff/pending, and doc/core.md now states how loose the clamp is.
+     - wake and pulse (a 0.5 us power-down 2 us into the wake) at every locked corner and at the crossings, with the
+       peak, the dip and the lowest PG printed (``make margins``, ``make crossings``).
+   * - The note said the kick lets go at about half the core current when hot. With a fixed pull-up against a PTAT
+       core it lets go at a smaller share when hot, about 16 % at 125 C by hand.
+     - low
+     - The note now says that the kick lets go early when hot and the core stalls near half its current, which is what
+       the probes of the wake bench show.
+     - settle_pd and settle_ramp at every corner.
+   * - The spread sensitivities in the note were wrong. VR less Vbe3 is about 0.50 V, not 0.63 V, and legs 1 against 2
+       carry (R4/R3)(1 + n)VT, about 0.67 V, not 0.26 V. MP0, MP4, MPs and MPc buy no spread yet carry 43 % of the
+       gate area on PG.
+     - low
+     - The figures in the note are corrected. The copies on PG must keep the L of the legs to keep their current
+       ratios, so they scale with them. Copies at L 4 moved the supply current from 36.5 to 42.6 uA
+       (doc/failures.md).
+     - the spread rows and ``make spread-long``.
+   * - The kick range was quoted for two corners only, while the gate of MNs swings to the supply.
+     - low
+     - The range over the five corners, 17 to 24 uA from a one-device ngspice run, is now given.
+     - startup and settle_ramp at every corner.
+   * - The headroom section still gave the mains as W/L 65.
+     - low
+     - Corrected to W/L 97, with the note that the gm/ID figures there were taken at W/L 65.
+     - none needed.

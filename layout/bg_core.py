@@ -37,10 +37,12 @@ ROLES = ["D D D D D D D",
          "D D D D D D D"]  # top row first, D for a dummy
 
 # RESISTOR ARRAY
-SEGMENT_W = 1.41
-SEGMENT_L = 10.47  # body length that Magic reports, 2.69 kohm at tt
+SEGMENT_W = 2.85
+SEGMENT_L = 22.35  # body length that Magic reports, 2.69 kohm at tt
 HEAD = 2.08  # poly beyond the body at each end, as the kit's cell draws it
-PITCH = 1.89
+SLOTS = (0.26, 0.97)  # inner edges of the licon slots, off the centre line
+PITCH = 3.33
+LAND = SEGMENT_W / 2 - 0.05  # half width of a head's met1
 DUMMIES = 2  # at each end
 PLACES = 55
 R3_PLACES = [49, 38, 27, 16, 5]  # R3_1 to R3_5
@@ -138,14 +140,15 @@ def segment(draw, x, y):
     top = y + SEGMENT_L
     draw.box(POLY, x - half, y - HEAD, x + half, top + HEAD)
     draw.box(POLYRES, x - half, y, x + half, top)
-    draw.box(NPC, x - 0.8, y - HEAD - 0.095, x + 0.8, top + HEAD + 0.095)
+    draw.box(NPC, x - half - 0.095, y - HEAD - 0.095, x + half + 0.095, top + HEAD + 0.095)
     pads = []
     for edge, out in ((y, -1), (top, 1)):
-        for side in (-1, 1):
-            draw.box(LICON, x + side * 0.26, edge, x + side * 0.45, edge + out * 2.0)
+        for inner in SLOTS:
+            for side in (-1, 1):
+                draw.box(LICON, x + side * inner, edge, x + side * (inner + 0.19), edge + out * 2.0)
         draw.box(LI, x - half, edge - out * 0.08, x + half, edge + out * HEAD)
-        draw.cuts(MCON, 0.17, 0.19, x - 0.625, edge + out * 0.01, x + 0.625, edge + out * 1.98)
-        draw.box(MET1, x - 0.655, edge - out * 0.055, x + 0.655, edge + out * 2.05)
+        draw.cuts(MCON, 0.17, 0.19, x - half + 0.08, edge + out * 0.01, x + half - 0.08, edge + out * 1.98)
+        draw.box(MET1, x - LAND, edge - out * 0.055, x + LAND, edge + out * 2.05)
         pads.append((x, edge + out * 1.0))
     return pads
 
@@ -176,7 +179,7 @@ def resistor_array(draw, x0, y0):
 
     def bridge(a, b):
         (xa, y), (xb, _) = sorted((a, b))
-        draw.box(MET1, xa + 0.655, y - 1.0, xb - 0.655, y + 1.0)
+        draw.box(MET1, xa + LAND, y - 1.0, xb - LAND, y + 1.0)
 
     # dummies tied to VSS at both heads
     for end in (0, 1):

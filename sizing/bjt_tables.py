@@ -9,9 +9,9 @@ EMITTER_CURRENTS = np.geomspace(0.1e-6, 20e-6, 47)  # 20 points a decade
 TEMPERATURES = np.arange(-40.0, 125.0 + 2.5, 5.0)
 RESISTOR = "res_high_po"
 # Build this table from the combined model set only. The kit's plain ngspice library loads a
-# separately fitted res_high_po_1p41 at this width that reads 0.5 % low against the signoff run.
-RESISTOR_WIDTH = 1.41  # um, drawn width of the core segment
-RESISTOR_LENGTHS = [5.0, 10.0, 20.0, 40.0]  # um
+# separately fitted model at some widths (res_high_po_1p41 read 0.5 % low against the signoff run).
+RESISTOR_WIDTH = 2.85  # um, drawn width of the core segment
+RESISTOR_LENGTHS = [10.0, 20.0, 40.0, 80.0]  # um
 RESISTOR_CURRENT = 1e-6
 
 

@@ -49,17 +49,19 @@ class CoreResistor:
 BRANCH_CURRENT = 4e-6  # A, I in legs 1 to 3
 AREA_RATIO = 8
 DESIGN_TEMPERATURE = 27.0  # C
-SEGMENT_WIDTH = 1.41  # um, res_high_po unit segment as drawn
+SEGMENT_WIDTH = 2.85  # um, res_high_po unit segment as drawn, four times the area of w 1.41 for the spread
 R3_SEGMENTS = 5
 R4_SEGMENTS = 50  # the ideal-core derivation gives 48, the tempco bench on transistors puts the peak near 40 C at 50
-MAIN_WIDTH = 518.88  # um, mirror master and legs 1 and 3 at L 8
+MAIN_WIDTH = 778.32  # um, mirror master and legs 1 and 3 at L 8
+CASCODE_WIDTH = 129.72  # um, legs 1 and 2 cascodes at L 2, W/L 65
+LEG3_CASCODE_WIDTH = 518.88  # um, leg 3 cascode at L 8, W/L 65
 CASCODE_BIAS_WIDTH = 40.0  # um, XMPB at L 8
 FINGER_LIMIT = 100.0  # um, a gm/ID-sized instance wider than this gets a note to split it
 LEG_ASYMMETRY = 1.03  # leg 2 and MNb over leg 1 and MNa, returns the pnp base-current difference
 
 UNIT = BRANCH_CURRENT / 4  # 1 uA
 SWITCH = "power-down switch, off in operation, long enough to keep leakage in the pA range"
-MAINS = "W/L 65 at L 8, 4150 um2 for the spread"
+MAINS = "W/L 97 at L 8, 6230 um2 for the spread"
 
 DEVICES = [
     # BG_MIRROR
@@ -75,12 +77,12 @@ DEVICES = [
           current=BRANCH_CURRENT),
     Fixed("bg_mirror.XMP4", "pfet_01v8_lvt", MAIN_WIDTH / 4, 8.0, "leg 4, buffer bias IB, a quarter of leg 1",
           current=UNIT),
-    Fixed("bg_mirror.XMC1", "pfet_01v8_lvt", MAIN_WIDTH / 4, 2.0,
-          "leg 1 cascode at the W/L of the mains, L 2 keeps the X1 pole above the core crossover",
+    Fixed("bg_mirror.XMC1", "pfet_01v8_lvt", CASCODE_WIDTH, 2.0,
+          "leg 1 cascode, W/L 65, L 2 keeps the X1 pole above the core crossover",
           current=BRANCH_CURRENT),
-    Fixed("bg_mirror.XMC2", "pfet_01v8_lvt", LEG_ASYMMETRY * MAIN_WIDTH / 4, 2.0, "leg 2 cascode, leg 1 ratio",
+    Fixed("bg_mirror.XMC2", "pfet_01v8_lvt", LEG_ASYMMETRY * CASCODE_WIDTH, 2.0, "leg 2 cascode, leg 1 ratio",
           current=LEG_ASYMMETRY * BRANCH_CURRENT),
-    Fixed("bg_mirror.XMC3", "pfet_01v8_lvt", MAIN_WIDTH, 8.0,
+    Fixed("bg_mirror.XMC3", "pfet_01v8_lvt", LEG3_CASCODE_WIDTH, 8.0,
           "leg 3 cascode, L 8 because only the leg 3 conductance reaches VR", current=BRANCH_CURRENT),
     Fixed("bg_mirror.XMPB", "pfet_01v8_lvt", CASCODE_BIAS_WIDTH, 8.0,
           "cascode bias diode, W/L 5 at 2 uA leaves about 0.2 V across the mains at ff_hot_low", current=2 * UNIT),
@@ -93,6 +95,7 @@ DEVICES = [
     Fixed("bg_mirror.XMPD", "pfet_01v8", 1.0, 1.0, SWITCH),
     Fixed("bg_mirror.XMRD", "nfet_01v8", 1.0, 1.0, SWITCH),
     Fixed("bg_mirror.XMNPC", "nfet_01v8", 1.0, 1.0, SWITCH),
+    Fixed("bg_mirror.XMNPG", "nfet_01v8", 1.0, 1.0, "holds PG on VM in power-down once VM has fallen"),
 
     # BG_SENSE
     Mos("bg_sense.XMNA", "nfet_01v8_lvt", 4.0, BRANCH_CURRENT, 24.5,
@@ -102,28 +105,32 @@ DEVICES = [
     Mos("bg_sense.XMNR", "nfet_01v8_lvt", 4.0, UNIT, 24.5, "follower D1 to S, density of MNa so S copies VA"),
     Fixed("bg_sense.XMPS", "pfet_01v8_lvt", MAIN_WIDTH / 2, 8.0, "sink bias leg, half of leg 1", current=2 * UNIT),
     Mos("bg_sense.XMND", "nfet_01v8", 4.0, 2 * UNIT, 14.1, "sink bias diode"),
-    Mos("bg_sense.XMNS", "nfet_01v8", 4.0, 2 * UNIT, 14.1, "S sink, MNr plus MNc"),
+    Fixed("bg_sense.XMNS", "nfet_01v8", 1.5 * 3.99, 4.0, "S sink, MNr plus MNc, 1.5 times the sink bias diode",
+          current=3 * UNIT),
+    Fixed("bg_sense.XMK", "nfet_01v8_lvt", 1.0, 1.0, "D2 clamp, body on D1, off within 0.3 V of balance"),
     Fixed("bg_sense.XMDA", "nfet_01v8", 1.0, 1.0, SWITCH),
     Fixed("bg_sense.XMDB", "nfet_01v8", 1.0, 1.0, SWITCH),
 
     # BG_AMP
-    Mos("bg_amp.XMNC", "nfet_01v8_lvt", 4.0, UNIT, 24.5,
+    Mos("bg_amp.XMNC", "nfet_01v8_lvt", 4.0, 2 * UNIT, 24.5,
         "gain stage, source on S, density of MNa so D2 sits level with D1"),
-    Fixed("bg_amp.XMPC", "pfet_01v8_lvt", MAIN_WIDTH / 4, 8.0, "gain stage load, a quarter of leg 1", current=UNIT),
+    Fixed("bg_amp.XMPC", "pfet_01v8_lvt", MAIN_WIDTH / 2, 8.0, "gain stage load, half of leg 1, sets the slew of Y",
+          current=2 * UNIT),
     Mos("bg_amp.XMNF", "nfet_01v8", 1.0, BRANCH_CURRENT, 16.7, "follower Y to PG, carries the MP0 current"),
     Fixed("bg_amp.XMDY", "nfet_01v8", 1.0, 1.0, SWITCH),
-    Fixed("bg_amp.XRZ", "res_high_po", 1.0, 800.0, "260 kohm, puts the zero with Cc near 190 kHz against the PG pole"),
+    Fixed("bg_amp.XRZ", "res_high_po", 1.0, 1600.0, "520 kohm, puts the zero with Cc near 190 kHz against the PG pole"),
     Fixed("bg_amp.XRF", "res_high_po", 1.0, 250.0, "82 kohm, keeps MNc saturated at ff_cold_highr"),
 
     # BG_STARTUP
     Fixed("bg_startup.XMU", "pfet_01v8", 0.42, 20.0, "weak pull-up, about 0.4 uA, kicks below a fifth of the core current"),
     Mos("bg_startup.XMNK", "nfet_01v8", 4.0, 2 * UNIT, 14.1, "copy of the sink bias, outruns the pull-up"),
     Fixed("bg_startup.XMNP", "nfet_01v8", 1.0, 1.0, SWITCH),
-    Fixed("bg_startup.XMNS", "nfet_01v8", 1.0, 2.0, "kick sink on PG, a few uA at full gate drive"),
+    Fixed("bg_startup.XMNS", "nfet_01v8", 2.0, 1.0, "kick sink on PG, 17 to 24 uA with its degeneration"),
+    Fixed("bg_startup.XRK", "res_high_po", 1.0, 110.0, "36 kohm, kick degeneration"),
 
     # BG_BUFFER
-    Mos("bg_buffer.XM1", "nfet_01v8", 1.0, 2 * UNIT, 23.5, "input pair, 40 um2 for the offset spread"),
-    Mos("bg_buffer.XM2", "nfet_01v8", 1.0, 2 * UNIT, 23.5, "input pair"),
+    Mos("bg_buffer.XM1", "nfet_01v8", 1.41, 2 * UNIT, 23.5, "input pair, 76 um2 for the offset spread"),
+    Mos("bg_buffer.XM2", "nfet_01v8", 1.41, 2 * UNIT, 23.5, "input pair"),
     Mos("bg_buffer.XM3", "pfet_01v8_lvt", 3.0, 2 * UNIT, 11.2, "mirror load, low gm/ID because of lvt mismatch"),
     Mos("bg_buffer.XM4", "pfet_01v8_lvt", 3.0, 2 * UNIT, 11.2, "mirror load"),
     Mos("bg_buffer.XM5", "pfet_01v8_lvt", 1.0, 20 * UNIT, 11.7, "output device, load current per square"),

@@ -1,8 +1,8 @@
 .subckt bg_buffer VDD VSS INP INN OUT IB PD PDB
 
 * INPUT PAIR
-XM1 G2 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=40.28 l=1 ad=11.68 as=11.68 pd=81.14 ps=81.14 $ gm/ID 24 at 2 uA, VDS 0.31 V at ss_cold, 40 um2 for the offset
-XM2 D1 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=40.28 l=1 ad=11.68 as=11.68 pd=81.14 ps=81.14 $ matched to XM1
+XM1 G2 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=53.88 l=1.41 ad=15.63 as=15.63 pd=108.3 ps=108.3 $ gm/ID 24 at 2 uA, VDS 0.31 V at ss_cold, 76 um2 for the offset
+XM2 D1 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=53.88 l=1.41 ad=15.63 as=15.63 pd=108.3 ps=108.3 $ matched to XM1
 
 * MIRROR LOAD
 * The lvt threshold mismatch is about three times the nfet's, so the load runs at low gm/ID on 36 um2.

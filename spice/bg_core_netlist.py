@@ -1,7 +1,7 @@
 """Types out spice/bg_core.spice, the regular part of the core: ten pnp units and the R3, R4 segments."""
 from pathlib import Path
 
-SEGMENT = "w=1.41 l=10.47"  # unit segment of res_high_po, 2.69 kohm at tt
+SEGMENT = "w=2.85 l=22.35"  # unit segment of res_high_po, 2.69 kohm at tt
 R3_SEGMENTS = 5
 R4_SEGMENTS = 50
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"

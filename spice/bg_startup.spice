@@ -8,7 +8,10 @@ XMNK KICK NB VSS VSS sky130_fd_pr__nfet_01v8 w=3.99 l=4 ad=1.157 as=1.157 pd=8.5
 XMNP KICK PDI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds KICK low in power-down
 
 * PG SINK
-XMNS PG KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick current from PG
+* The kick is degenerated, so it sinks 17 to 24 uA over the corners in place of 60 to 114 uA.
+* A stronger kick overshoots PG before the sense through NB can stop it.
+XMNS PG KICK KS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ kick current from PG
+XRK KS VSS VSS sky130_fd_pr__res_high_po w=1 l=110 $ 36 kohm, a weaker kick slows the ramp at ss_cold
 
 * WIRE LOADS
 CWK KICK VSS 5f

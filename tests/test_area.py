@@ -7,7 +7,7 @@ def test_core_devices():
     areas = area.block_areas("spice")
     core = areas["bg_core"]
     assert core["pnp"] == pytest.approx(10 * area.PNP_CELL_UM ** 2)
-    assert core["resistor"] == pytest.approx(55 * 1.41 * 10.47)
+    assert core["resistor"] == pytest.approx(55 * 2.85 * 22.35)
     assert core["mos"] == 0.0
 
 

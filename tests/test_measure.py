@@ -114,6 +114,39 @@ def test_settling_window_inside_trace():
         measure.settling_time(TIME, exponential(TIME, 5e-6, 2e-6), 5e-6, 70e-6)
 
 
+# EXCURSIONS
+
+@pytest.mark.parametrize("height, centre", [(0.06, 12e-6), (0.03, 20e-6)])
+def test_overshoot(height, centre):
+    value = exponential(TIME, 5e-6, 1e-6) + height * np.exp(-((TIME - centre) / 1e-6) ** 2)
+    peak, dip = measure.excursions(TIME, value, 5e-6, 60e-6)
+    assert peak == pytest.approx(height / 1.2 * 100, abs=0.1)
+    assert dip == pytest.approx(0.0, abs=0.01)
+
+
+def test_undershoot_after_the_first_crossing():
+    value = exponential(TIME, 5e-6, 0.5e-6) + 0.06 * np.exp(-((TIME - 9e-6) / 1e-6) ** 2)
+    value -= 0.18 * np.exp(-((TIME - 20e-6) / 1e-6) ** 2)
+    peak, dip = measure.excursions(TIME, value, 5e-6, 60e-6)
+    assert dip == pytest.approx(15.0, abs=0.01)
+    assert peak == pytest.approx(5.0, abs=0.05)
+
+
+def test_rise_before_the_first_crossing_is_no_dip():
+    value = exponential(TIME, 5e-6, 3e-6)
+    assert measure.excursions(TIME, value, 5e-6, 60e-6) == pytest.approx((0.0, 0.0), abs=1e-9)
+
+
+@pytest.mark.parametrize("value, message", [
+    (np.zeros_like(TIME), "outside 1.15 to 1.27"),
+    (exponential(TIME, 5e-6, 2e-6, final=0.6), "outside 1.15 to 1.27"),
+    (np.where(TIME < 30e-6, 1.2, np.nan), "NaN"),
+])
+def test_excursions_refuse(value, message):
+    with pytest.raises(MeasurementError, match=message):
+        measure.excursions(TIME, value, 5e-6, 60e-6)
+
+
 def test_crossings_sense():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     value = np.array([1.8, 1.8, 0.0, 0.0, 1.8])

@@ -45,7 +45,7 @@ def wake_vectors(final=(FINAL, FINAL), invert_pd=False):
         "vdd": ("voltage", np.full_like(time, VDD)),
         "idd": ("current", idd),
         "iload": ("current", iload),
-        "pg": ("voltage", np.full_like(time, 0.61)),
+        "pg": ("voltage", np.where(time < 70e-6, 0.61, np.where(time < 80e-6, -0.25, 0.61))),
         "pair_vds": ("voltage", np.full_like(time, 0.42)),
     }
 
@@ -55,16 +55,34 @@ def test_wake(tmp_path, post):
     result = post("wake", tmp_path)
     assert result.returncode == 0, result.stderr
     assert [name for name, _ in figures(result.stdout)] == [
-        "settle_us", "settle_us", "ipd_na", "ipd_na", "vref_v", "idd_ua", "pg_v", "pair_vds_v"]
+        "settle_us", "settle_us", "peak_pct", "peak_pct", "dip_pct", "dip_pct", "ipd_na", "ipd_na",
+        "vref_v", "idd_ua", "pg_v", "pg_min_v", "pair_vds_v"]
     values = [value for _, value in figures(result.stdout)]
     assert values[0] == pytest.approx(math.log(200) * TAUS[0] * 1e6, rel=1e-3)
     assert values[1] == pytest.approx(math.log(200) * TAUS[1] * 1e6, rel=1e-3)
-    assert values[2] == pytest.approx(LEAKAGE[0] * 1e9, rel=1e-3)
-    assert values[3] == pytest.approx(LEAKAGE[1] * 1e9, rel=1e-3)
-    assert values[4] == pytest.approx(FINAL, rel=1e-6)
-    assert values[5] == pytest.approx(30.0, rel=1e-6)
-    assert values[6] == pytest.approx(0.61)
-    assert values[7] == pytest.approx(0.42)
+    assert values[2:6] == pytest.approx([0.0, 0.0, 0.0, 0.0], abs=1e-9)
+    assert values[6] == pytest.approx(LEAKAGE[0] * 1e9, rel=1e-3)
+    assert values[7] == pytest.approx(LEAKAGE[1] * 1e9, rel=1e-3)
+    assert values[8] == pytest.approx(FINAL, rel=1e-6)
+    assert values[9] == pytest.approx(30.0, rel=1e-6)
+    assert values[10] == pytest.approx(0.61)
+    assert values[11] == pytest.approx(-0.25)
+    assert values[12] == pytest.approx(0.42)
+
+
+def test_wake_peak_of_each_release(tmp_path, post):
+    vectors = wake_vectors()
+    time, vref = vectors["time"][1], vectors["vref"][1].copy()
+    bumps = [(RELEASES[0] + 25e-6, 0.12), (RELEASES[1] + 25e-6, 0.06)]
+    for centre, height in bumps:
+        vref += height * np.exp(-((time - centre) / 0.5e-6) ** 2) * (vref > 0)
+    vectors["vref"] = ("voltage", vref)
+    write_raw(tmp_path / "wake.raw", vectors)
+    result = post("wake", tmp_path)
+    assert result.returncode == 0, result.stderr
+    peaks = [value for name, value in figures(result.stdout) if name == "peak_pct"]
+    assert peaks[0] == pytest.approx(10.0, abs=0.2)
+    assert peaks[1] == pytest.approx(5.0, abs=0.2)
 
 
 def test_wake_ipd_skips_a_sample_on_the_edge(tmp_path, post):
@@ -128,7 +146,8 @@ def ramp_vectors(final):
     vdd = np.clip((time - 1e-6) / 10e-6, 0, 1) * VDD
     start = 1e-6 + 0.010 / VDD * 10e-6
     vref = np.where(time > 8e-6, final * (1 - np.exp(-(time - 8e-6) / 1e-6)), 0.0)
-    return {"time": ("time", time), "vref": ("voltage", vref), "vdd": ("voltage", vdd)}, start
+    pg = np.maximum(vdd - 0.5, -0.02)
+    return {"time": ("time", time), "vref": ("voltage", vref), "vdd": ("voltage", vdd), "pg": ("voltage", pg)}, start
 
 
 def test_ramp(tmp_path, post):
@@ -136,9 +155,85 @@ def test_ramp(tmp_path, post):
     write_raw(tmp_path / "ramp.raw", vectors)
     result = post("ramp", tmp_path)
     assert result.returncode == 0, result.stderr
-    [(name, value)] = figures(result.stdout)
-    assert name == "settle_us"
-    assert value == pytest.approx((8e-6 - start + math.log(200) * 1e-6) * 1e6, rel=1e-3)
+    assert [name for name, _ in figures(result.stdout)] == ["settle_us", "peak_pct", "dip_pct", "pg_min_v"]
+    settle, peak, dip, pg_min = (value for _, value in figures(result.stdout))
+    assert settle == pytest.approx((8e-6 - start + math.log(200) * 1e-6) * 1e6, rel=1e-3)
+    assert peak == pytest.approx(0.0, abs=1e-9)
+    assert dip == pytest.approx(0.0, abs=1e-9)
+    assert pg_min == pytest.approx(-0.02)
+
+
+# PD PULSE DURING SETTLING
+
+PULSE_CORNERS = [(0.0, VDD), (20e-6, VDD), (20.01e-6, 0.0), (22e-6, 0.0), (22.01e-6, VDD),
+                 (22.5e-6, VDD), (22.51e-6, 0.0), (60e-6, 0.0)]
+
+
+def pulse_vectors(overshoot=0.0):
+    corners = [t for t, _ in PULSE_CORNERS]
+    time = np.union1d(np.linspace(0, 60e-6, 6001), corners)
+    pd = np.interp(time, corners, [v for _, v in PULSE_CORNERS])
+    release = 22.505e-6
+    vref = np.where(time > 20.005e-6, 0.5, 0.0)
+    after = time > release
+    vref[after] = FINAL * (1 - np.exp(-(time[after] - release) / 1e-6))
+    vref += overshoot * FINAL * np.exp(-((time - release - 15e-6) / 0.5e-6) ** 2) * after
+    return {"time": ("time", time), "vref": ("voltage", vref), "pd": ("voltage", pd),
+            "vdd": ("voltage", np.full_like(time, VDD)), "pg": ("voltage", np.full_like(time, 1.1))}
+
+
+def test_pulse_times_the_last_release(tmp_path, post):
+    write_raw(tmp_path / "pulse.raw", pulse_vectors(overshoot=0.08))
+    result = post("pulse", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert [name for name, _ in figures(result.stdout)] == ["settle_us", "peak_pct", "dip_pct", "pg_min_v"]
+    settle, peak, dip, _ = (value for _, value in figures(result.stdout))
+    assert peak == pytest.approx(8.0, abs=0.1)
+    assert dip == pytest.approx(0.0, abs=0.01)
+    assert 15.0 < settle < 17.0
+
+
+def test_pulse_without_a_pulse_fails(tmp_path, post):
+    vectors = pulse_vectors()
+    time = vectors["time"][1]
+    vectors["pd"] = ("voltage", np.where(time < 20.005e-6, VDD, 0.0))
+    write_raw(tmp_path / "pulse.raw", vectors)
+    result = post("pulse", tmp_path)
+    assert result.returncode != 0 and "no pulse" in result.stderr
+
+
+# DROPOUT
+
+def dropout_vectors(knee=1.5):
+    vdd = np.linspace(1.98, 1.3, 2001)
+    vref = 1.23 - 0.2 * np.clip(knee - vdd, 0, None) ** 2 * 100
+    return {"time": ("time", np.linspace(60e-6, 2060e-6, 2001)), "vdd": ("voltage", vdd), "vref": ("voltage", vref)}
+
+
+@pytest.mark.parametrize("knee", [1.5, 1.42])
+def test_dropout(tmp_path, post, knee):
+    write_raw(tmp_path / "dropout.raw", dropout_vectors(knee))
+    result = post("dropout", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert [name for name, _ in figures(result.stdout)] == ["vdd_1mv_v", "vdd_5mv_v"]
+    one, five = (value for _, value in figures(result.stdout))
+    assert one == pytest.approx(knee - math.sqrt(1e-3 / 20), abs=1e-3)
+    assert five == pytest.approx(knee - math.sqrt(5e-3 / 20), abs=1e-3)
+
+
+def test_dropout_never_reached_fails(tmp_path, post):
+    vectors = dropout_vectors(knee=1.0)
+    write_raw(tmp_path / "dropout.raw", vectors)
+    result = post("dropout", tmp_path)
+    assert result.returncode != 0 and "never moves" in result.stderr
+
+
+def test_dropout_rising_supply_fails(tmp_path, post):
+    vectors = dropout_vectors()
+    vectors["vdd"] = ("voltage", vectors["vdd"][1][::-1])
+    write_raw(tmp_path / "dropout.raw", vectors)
+    result = post("dropout", tmp_path)
+    assert result.returncode != 0 and "does not fall" in result.stderr
 
 
 def test_ramp_hung_fails(tmp_path, post):
@@ -259,7 +354,7 @@ def test_line_low_point_fails(tmp_path, post):
 # MISSING AND DAMAGED INPUT
 
 @pytest.mark.parametrize("bench, present", [
-    ("wake", []), ("ramp", []), ("slow_ramp", []), ("tempco", []), ("line", []),
+    ("wake", []), ("ramp", []), ("slow_ramp", []), ("tempco", []), ("line", []), ("pulse", []), ("dropout", []),
     ("psrr", ["psrr_op.raw"]), ("psrr", ["psrr_ac.raw"]),
     ("loop", ["loop_op.raw", "loop_ac1.raw"]),
 ])

@@ -2,11 +2,11 @@
 
 ## Operation
 
-The mirror master MP0 is a diode-connected pfet_01v8_lvt on PG, so PG sits one VSG below VM, the mirror's supply behind the header XMH. Legs 1 to 3 copy its current through cascodes on PC. Leg 1 feeds the diode-connected MNa and Q1 at VA. Leg 2 feeds MNb, whose gate is D1, and then R3 and the eight units of Q2 at VB. With equal current densities in MNa and MNb their gate-source voltages are equal, so VA = VB and I·R3 = VT ln 8. Leg 3 drives R4 and the unit Q3, so VR = Vbe3 + (R4/R3)·VT ln 8. R3 and R4 are built from one res_high_po segment (w 1.41 um, l 10.47 um), five for R3 and fifty for R4.
+The mirror master MP0 is a diode-connected pfet_01v8_lvt on PG, so PG sits one VSG below VM, the mirror's supply behind the header XMH. Legs 1 to 3 copy its current through cascodes on PC. Leg 1 feeds the diode-connected MNa and Q1 at VA. Leg 2 feeds MNb, whose gate is D1, and then R3 and the eight units of Q2 at VB. With equal current densities in MNa and MNb their gate-source voltages are equal, so VA = VB and I·R3 = VT ln 8. Leg 3 drives R4 and the unit Q3, so VR = Vbe3 + (R4/R3)·VT ln 8. R3 and R4 are built from one res_high_po segment (w 2.85 um, l 22.35 um), five for R3 and fifty for R4.
 
-The branches are held equal by current feedback, as in Voltage Reference Modification (Fig. 2), rather than by an op-amp. D2 is the high-impedance node where the current of leg 2 meets the current that MNb draws. When I rises above VT ln 8 / R3, VB rises above VA, MNb draws less than leg 2 supplies and D2 rises. MNc then pulls Y down, the follower MNf sinks less from MP0 and the legs are cut back. Cc (3.2 pF) with Rz from Y to D2 sets the dominant pole. Rz must be well above 1/gm of MNc, because at high frequency Cc turns MNc into a diode and the leg current entering D2 then reaches PG without the inversion of the gain stage.
+The branches are held equal by current feedback, as in Voltage Reference Modification (Fig. 2), rather than by an op-amp. D2 is the high-impedance node where the current of leg 2 meets the current that MNb draws. When I rises above VT ln 8 / R3, VB rises above VA, MNb draws less than leg 2 supplies and D2 rises. MNc then pulls Y down, the follower MNf sinks less from MP0 and the legs are cut back. Cc (1.6 pF) with Rz (520 kohm) from Y to D2 sets the dominant pole. Rz must be well above 1/gm of MNc, because at high frequency Cc turns MNc into a diode and the leg current entering D2 then reaches PG without the inversion of the gain stage.
 
-bg_startup compares a copy of the sink bias leg (MNk, gate on NB) with a weak pull-up of about 0.4 uA. While the core carries less than about a fifth of its current, the pull-up holds KICK high and MNs sinks current from PG. At the full 2 uA on NB, MNk outruns the pull-up by five times and the kick lets go. The threshold is set this high on purpose. After the first overshoot on release, Cc drags Y below S and the core falls to a few percent of its current, where the gain stage load (a copy of the legs) slews Y back up at only tens of nA. With a threshold near 5 %, that state took 10 us to leave at tt. With the kick engaged it takes about 2 us.
+bg_startup compares a copy of the sink bias leg (MNk, gate on NB) with a weak pull-up of about 0.4 uA. While the core carries less than about a fifth of its current, the pull-up holds KICK high and MNs sinks 17 to 24 uA from PG through its 36 kohm degeneration RK. At the full 2 uA on NB, MNk outruns the pull-up by five times and the kick lets go. The threshold is set this high on purpose. After the first overshoot on release, Cc drags Y below S and the core falls to a few percent of its current, where the gain stage load (a copy of the legs) slews Y back up at only tens of nA. With a threshold near 5 %, that state took 10 us to leave at tt. With the kick engaged it takes about 2 us.
 
 ## Mirror and supply rejection
 
@@ -20,14 +20,14 @@ The loop holds the currents of legs 1 and 2, so a step on the supply moves VR by
 
 We chose the cascode. The operating point of the wake bench at ff_hot_low (the same probe as in Headroom) puts 0.18 V on the leg 3 main and 0.20 V on its cascode, each against 0.095 V of vdsat. With the conductances of that operating point, leg 3 falls to 1756 nS × 1123/77400 = 25 nS and leg 1 to 1329 nS × 653/80900 = 11 nS, so the leg 3 term should be about 14 nS × 137 kohm = 2.0 mV/V (54 dB).
 
-The AC run by node was repeated at 1 kHz on this revision, from a copy of the psrr deck with 0 V sources in the drains of legs 1 and 3 (a design deck that is not part of the project), on the schematic blocks with the extracted core.
+The AC run by node was repeated at 1 kHz at commit a97ff70, before the mirror was drawn and widened, from a copy of the psrr deck with 0 V sources in the drains of legs 1 and 3 (a design deck that is not part of the project), on the schematic blocks with the extracted core.
 
 | Corner | Leg 1 | Leg 3 | PC over VM | VR | VREF |
 |---|---|---|---|---|---|
 | ff_hot_low | 3.0 nA/V | 20.1 nA/V | 0.994 | 2.58 mV/V | 3.13 mV/V |
 | ss_cold | 2.7 nA/V | 21.1 nA/V | 0.994 | 3.27 mV/V | 2.67 mV/V |
 
-Leg 3 still carries most of the ripple on VR. The 17 nA/V between legs 3 and 1 exceeds the hand figure of 14 nS, because PC falls 0.6 % short of VM and so part of the ripple reaches the VSD of the mains, whose conductances differ. The psrr bench gives 50.2 dB at DC and 45.8 dB at 10 kHz at ff_hot_low. The stretch row psrr_dc (55 dB, 1.8 mV/V) would need leg 3 well under 10 nA/V.
+Leg 3 still carries most of the ripple on VR. The 17 nA/V between legs 3 and 1 exceeds the hand figure of 14 nS, because PC falls 0.6 % short of VM and so part of the ripple reaches the VSD of the mains, whose conductances differ. The psrr bench gave 50.2 dB at DC and 45.8 dB at 10 kHz at ff_hot_low there. On this revision, with the core, the mirror and the sense pair drawn, the signoff run of `make test` gives 50.7 dB at DC and 49.2 dB at 10 kHz at ff_hot_low, and 55.1 and 46.8 dB at ss_cold. The stretch row psrr_dc (55 dB, 1.8 mV/V) would need leg 3 well under 10 nA/V.
 
 PC sits one VSG of XMPB (W/L 5 at 2 uA) below VM, so the mains keep VSG(XMPB) − VSG(cascode), about 0.2 V. XMC3 is L 8, because leg 3 has the least VSD and so the largest conductance. XMC1 and XMC2 are L 2, so that the poles at X1 and X2 stay well above the core crossover. With L 8 on every cascode the phase margin fell to 13 to 30 degrees.
 
@@ -37,21 +37,44 @@ The lvt mirror leaks several hundred nA at ff_hot with VSG = 0, so the hvt heade
 
 A supply ramp lifts PC with VM through about 30 pF of cascode gate. The cascodes are then shut, the legs carry nothing, and only the 2 uA of XMNB pulls PC down, which took about 10 us after the 10 us ramp at ss_cold (settle_ramp 22.0 us). In power-down XMNPC grounds PC, so the wake bench never showed it. XMPQ, a quarter-size copy of XMPB, compares PC with VM against the 0.25 uA of XMNQ. While PC sits within a threshold of VM, Q stays low and the lvt pfet XMPZ pulls PC down, until XMPQ conducts and lifts Q to VM. In operation XMPZ has a negative VSG. A regular pfet was tried first, and with 1.1 V of threshold at ss_cold it never turned on.
 
+## Wake
+
+In power-down the header XMH opens VM, XMPD and XMNPG tie PG to VM, and PC, VA, VB, VR and Y are grounded. When PD is asserted VM falls by the whole supply within tens of ns, and the gate area of the mains pulls PG down with it. XMPD alone could not hold PG once VM was near 0 V, and PG then sat one junction below VSS through the power-down window (-0.25 V at tt). XMNPG, an nfet with its gate on PDI, now holds PG on VM, so every release starts from the same state and the lowest PG stays within a few mV of VSS.
+
+On release VM rises with the supply, PG follows it through XMPD's last conduction and the gate area, and the legs start from zero. The kick sinks 17 to 24 uA from PG until the sense leg through NB shows about a fifth of the core current. The kick is degenerated by RK because the sense lags PG by about 0.15 us, and a kick of 60 to 114 uA had carried PG 80 mV past its final value in that time at ff_cold_highr. After an overshoot D2 had risen to VM, MNc then lifted S as a follower, Y could not fall below S and MNf kept sinking from PG. The clamp XMK (a diode-connected lvt nfet from D2 to D1, W/L 1, in its own p-well with its body on D1) now catches D2 about 0.5 V above D1 at ff_cold_highr, where it had run up to VM. It is a loose clamp. S can still rise to D2 less VGS(MNc), above the level Y needs, and at ss_cold D2 has too little room above D1 for XMK to conduct at all. In the runs it took the wake peak at ff_cold_highr from 6.9 to 3.4 % and the dip after it from 12 to 4 % (doc/failures.md, attempt 6). Near balance, with a few mV across it, it passes tens of pA at ff_hot, which moves VR by well under 0.1 mV.
+
+Overshoot is left at the hot corners. There the kick lets go early, because the pull-up is a fixed current and the core current is PTAT, and the core stalls near half its current before it climbs the rest of the way at the slew of Y. Y runs past its final value while the PG pole (the gate area of the mains against the gm of MP0) lags, and VREF peaks up to 13 % above its final value after a short power-down pulse. A higher threshold leaves the kick on at ff_cold_highr, and the other attempts are in doc/failures.md. The aim of a peak within 5 % of final is met at tt and ff_hot for both releases of the wake bench and at tt, ss_cold and ff_cold_highr for the pulse. It is missed elsewhere, and it stands in signoff/pending. No release dips below 90 % of its final value after it first reaches it.
+
+At ff_cold_highr the second release of the wake bench peaks at 17.4 % against 1.1 % for the first. We probed a copy of that deck. After 20 us of power-down at -40 C, VM, PG and NB still sit at 0.38 V and D1 at 0.24 V, because the header opens VM and nothing grounds VM or D1, and the leakage that would discharge them is small when cold. The first release starts from the operating point of the power-down state, where they sit near 0.05 V. From the higher start the kick is still on 1.5 us after the second release, where it had let go by then after the first, and the core overshoots. With every block as a schematic the same release peaks at only 4.3 %, so the extracted wiring and well capacitance take part. Grounding VM and D1 in power-down with two more nfets was tried on the schematics. VM then falls fast enough to pull PG 0.29 V below VSS again, and the release after the short pulse at ff_cold_highr dips by 10.6 %, so that was dropped (doc/failures.md). Holding S with a larger sink, from the review (doc/design_review.rst), took the peak at ff_cold_highr to 0.5 % on the schematics, but raised it to 10.8 % at ff_hot_low, the ramp at ss_cold to 18.7 us and the supply current to 38.9 uA, so it was not taken either.
+
+The table gives the worse of the two releases of the wake bench, the release after a 0.5 us power-down that comes 2 us into the first wake (pulse bench) and the ramp. Peaks and dips are in percent of the final value, and the dip is the lowest point after the trace first reaches its final value. The lowest PG is that of the whole wake run.
+
+| Corner | Wake peak | Wake dip | Pulse peak | Pulse dip | Ramp peak | Lowest PG | Landed wake peak |
+|---|---|---|---|---|---|---|---|
+| tt | 1.6 % | 0.01 % | 3.7 % | 0.01 % | 2.2 % | -3 mV | 10.3 % |
+| ss_cold | 5.8 % | 0.12 % | 2.5 % | 0.00 % | 2.1 % | +125 mV | 6.7 % |
+| ff_hot | 4.0 % | 0.07 % | 11.8 % | 0.13 % | 22.5 % | -5 mV | 14.3 % |
+| ff_hot_low | 7.5 % | 0.12 % | 12.6 % | 0.25 % | 12.2 % | -5 mV | 8.6 % |
+| ff_cold_highr | 17.4 % | 7.5 % | 3.8 % | 5.9 % | 0.1 % | +49 mV | 43.9 % |
+| ss_cold_lowr | 12.8 % | 2.9 % | 1.8 % | 1.2 % | 1.5 % | +125 mV | |
+
+The wake and ramp figures at the five locked corners come from the signoff run of `make test` on this revision, and the pulse figures from `make margins` on the same netlist, with the core, the mirror and the sense pair drawn and extracted. The ss_cold_lowr row comes from a `signoff sim` run of wake, pulse and ramp on the crossing configuration with the same netlist. The last column is the landed design's wake bench (`signoff sim`, schematic blocks with the core drawn). The ramp overshoots most at ff_hot, because the core wakes at a fraction of its current while the supply is still rising, and the stall and the slew of Y then act as after a release.
+
 ## Core crossover
 
-The first circuit crossed over at only 24 kHz at ff_cold_highr, against about 270 kHz at tt, and settled in 20.2 us after PD release. At ff_cold_highr Y = VGS(MNf) + I·RF sat only 28 mV above S, under the 37 mV vdsat of MNc, so MNc ran in triode and the gain of the loop collapsed. RF went from 49 to 82 kohm (l 250), which lifts Y to 0.16 V above S at ff_cold_highr and still leaves MPc 0.58 V at ss_cold. The follower with RF acts as a transconductor of about 1/RF, so the crossover falls at every corner and now spans only 132 to 201 kHz over the five corners.
+The first circuit crossed over at only 24 kHz at ff_cold_highr, against about 270 kHz at tt, and settled in 20.2 us after PD release. At ff_cold_highr Y = VGS(MNf) + I·RF sat only 28 mV above S, under the 37 mV vdsat of MNc, so MNc ran in triode and the gain of the loop collapsed. RF went from 49 to 82 kohm (l 250), which lifts Y to 0.16 V above S at ff_cold_highr and still leaves MPc 0.58 V at ss_cold. The follower with RF acts as a transconductor of about 1/RF.
 
-The mains of W 519 and L 8 put about four times the former gate area on PG, and with Rz at 130 kohm the margin fell to 47.4 degrees at ff_hot_low. Rz of 260 kohm (l 800) puts the zero 1/(2π·Rz·Cc) near 190 kHz, at the crossover, where it offsets the PG pole.
+Cc is 1.6 pF and Rz 520 kohm, so the zero 1/(2π·Rz·Cc) stays near 190 kHz, where it offsets the PG pole. The gain stage runs at 2 uA (MPc half of a leg, MNc at the density of MNa), because Y slews at the MPc current over Cc, and that slew sets how long a core woken at part of its current takes to reach it. Against the former 3.2 pF and 1 uA this is four times the slew rate at the same margin. A Cc of 0.8 pF with Rz of 1 Mohm left no margin at all (doc/failures.md).
 
 | Corner | Phase margin | Crossover | settle_pd | settle_ramp |
 |---|---|---|---|---|
-| tt | 74.5 deg | 169 kHz | 6.6 us | 11.2 us |
-| ss_cold | 79.1 deg | 135 kHz | 4.0 us | 13.5 us |
-| ff_hot | 67.8 deg | 201 kHz | 9.3 us | 14.1 us |
-| ff_hot_low | 67.4 deg | 201 kHz | 7.1 us | 15.5 us |
-| ff_cold_highr | 77.6 deg | 132 kHz | 8.4 us | 11.4 us |
+| tt | 65.8 deg | 299 kHz | 6.2 us | 14.1 us |
+| ss_cold | 69.0 deg | 249 kHz | 8.7 us | 15.9 us |
+| ff_hot | 59.8 deg | 335 kHz | 4.8 us | 11.7 us |
+| ff_hot_low | 59.0 deg | 334 kHz | 5.5 us | 13.2 us |
+| ff_cold_highr | 67.2 deg | 235 kHz | 7.1 us | 12.7 us |
 
-These figures come from the `signoff run signoff/armgap.toml` of `make test` on this revision, with the drawn and extracted core. settle_pd is the later of the two releases.
+These figures come from the `signoff run signoff/armgap.toml` of `make test` on this revision, with the core, the mirror and the sense pair drawn and extracted and the other blocks as schematics. settle_pd is the later of the two releases.
 
 ## Potential matching
 
@@ -87,11 +110,28 @@ bg_sense and bg_amp take VM in place of VDD, because their pfets are copies of t
 
 ## Headroom
 
-The mirror and the sense pair use lvt devices. A pfet_01v8 master needs about 1.3 V of VSG at ss_cold, which leaves PG near 0.3 V and no room for the follower. With pfet_01v8_lvt the wake bench reads PG at 0.95 V at ss_cold in the signoff run of this revision. The mains are W/L 65 at L 8. An operating point of the wake bench on the schematic blocks with the extracted core (a probe of the deck that signoff wrote, before the last rounding of leg 2, leg 4 and MPc) gives them gm/ID 17 at tt and 21 at ss_cold, and vdsat of 44 to 95 mV over tt, ss_cold and ff_hot_low, which leaves room for the cascodes. The sense pair works in weak inversion (gm/ID 24) at W/L 40 and L 4.
+The mirror and the sense pair use lvt devices. A pfet_01v8 master needs about 1.3 V of VSG at ss_cold, which leaves PG near 0.3 V and no room for the follower. With pfet_01v8_lvt the wake bench reads PG at 0.97 V at ss_cold in the signoff run of `make test` on this revision. The mains are W/L 97 at L 8 (W/L 65 when the figures below were taken). An operating point of the wake bench on the schematic blocks with the extracted core (a probe of the deck that signoff wrote, before the last rounding of leg 2, leg 4 and MPc) gives them gm/ID 17 at tt and 21 at ss_cold, and vdsat of 44 to 95 mV over tt, ss_cold and ff_hot_low, which leaves room for the cascodes. The sense pair works in weak inversion (gm/ID 24) at W/L 40 and L 4.
+
+## Dropout
+
+The dropout bench wakes the macro at the corner's supply, moves the supply to 1.98 V and then ramps it down to 1.3 V over 2 ms, and reports the supply at which VREF has moved 1 mV and 5 mV from its value at 1.98 V. Leg 3 drops out first, because its drain sits at VR and its path holds the header, the main and the cascode. At ff_hot VR is 1.23 V, and the leg 3 main and cascode each need about 0.1 V of vdsat with some margin, so the 1 mV point cannot come much below 1.53 V there.
+
+| Corner | VREF moved 1 mV | VREF moved 5 mV |
+|---|---|---|
+| tt | 1.463 V | 1.412 V |
+| ss_cold | 1.496 V | 1.423 V |
+| ff_hot | 1.541 V | 1.473 V |
+| ff_hot_low | 1.541 V | 1.473 V |
+| ff_cold_highr | 1.432 V | 1.304 V |
+| ss_cold_lowr | 1.515 V | 1.446 V |
+| ss_hot_low | 1.529 V | 1.467 V |
+| tt_hot_low | 1.523 V | 1.460 V |
+
+The locked corners come from the signoff run of `make test`, where a row of signoff/armgap.toml holds the 1 mV figure at 1.55 V or lower, and the crossings from a `signoff sim` run of the dropout bench on the crossing configuration, both on this netlist. ff_hot and ff_hot_low differ only in the supply they wake at, so they give the same figures. The landed design reached its 1 mV point at 1.54 V at ff_hot, 1.46 V at tt and 1.36 V at ss_cold in the same kind of ramp, so the changes here moved it by under 10 mV at the hot corner.
 
 ## Spread
 
-The mains carried most of the spread. `make spread-groups` splits the spread row by device group (doc/failures.md describes the method). Its run on the cascoded mirror gives the table below, with the mains of W 519 and L 8. That run read bg_mirror at git blob ee332ab, before leg 2, leg 4 and MPc were set to their exact width ratios, a change of under 0.03 %.
+The mains carried most of the spread. `make spread-groups` splits the spread row by device group (doc/failures.md describes the method). Its run on the cascoded mirror gives the table below, with the mains of W 519 and L 8 and the R3 and R4 segments of w 1.41 um. That run read bg_mirror at git blob ee332ab, before leg 2, leg 4 and MPc were set to their exact width ratios, a change of under 0.03 %. It has not been repeated on the present netlist.
 
 | Group | Devices | sigma of VREF | sigma/mean |
 |---|---|---|---|
@@ -106,9 +146,13 @@ The mains carried most of the spread. `make spread-groups` splits the spread row
 | Root sum of squares | 129 | 5.39 mV | 0.436 % |
 | Full run | 129 | 5.65 mV | 0.458 % |
 
-The groups run on the schematic core. The spread row itself is judged with the drawn and extracted core, whose devices take other draws, and the signoff run gives 0.386 % there. Leg 3 against leg 1 carries VR − Vbe3, about 0.63 V, times its current mismatch, and legs 1 against 2 carry (R4/R3)·VT, about 0.26 V, times theirs. The master's mismatch does not reach VR, because the loop sets PG.
+The groups run on the schematic core. The spread row itself is judged with the drawn and extracted core, whose devices take other draws, and the signoff run gives 0.386 % there. Leg 3 against leg 1 carries VR − Vbe3, about 0.50 V at 27 C, times its current mismatch, and legs 1 against 2 carry (R4/R3)·(1 + n)·VT, about 0.67 V with n near 1.6 for the sense pair in weak inversion, times theirs. The master's mismatch does not reach VR, because the loop sets PG.
 
-The mirror group gave 8.23 mV with the mains at W 259 and L 4 and gives 4.20 mV at W 519 and L 8. Four times the gate area at about the same gm/ID halves it, as the square-root law predicts. The row is sigma/mean, judged on 30 samples, and 30 samples scatter by about 13 % of sigma. `make spread-long` runs 200 samples of the same bench with the drawn core, and its run of this revision gives 0.452 % (sigma 5.59 mV), so the 0.386 % of the row's 30 samples sits on the low side of the scatter. Every one of the 200 samples settled after both releases, in 4.7 to 7.2 us.
+The mirror group gave 8.23 mV with the mains at W 259 and L 4 and 4.20 mV at W 519 and L 8. Four times the gate area at about the same gm/ID halves it, as the square-root law predicts. The row is sigma/mean, judged on 30 samples, and 30 samples scatter by about 13 % of sigma. With that netlist `make spread-long` gave 0.452 % on 200 samples, while the row's 30 read 0.386 %, so a fresh draw of 30 would have missed 0.5 % about one time in five.
+
+Before the mirror and sense pair were drawn, three groups grew. Every device on PG is 1.5 times wider (the mains at W 778 and L 8, 6230 um² each), the R3 and R4 segments have four times the area (w 2.85 um, l 22.35 um), and the buffer pair about twice (W 53.88, L 1.41). The gate area on PG costs the wake its margin at the hot corners (Wake above), and twice the width would have cost the ramp at ss_cold its margin, so the mirror stopped at 1.5 times. doc/failures.md gives the runs that chose these steps.
+
+`make spread-long` on this revision, with the core, the mirror and the sense pair drawn and extracted, gives 0.392 % (sigma 4.85 mV) on 200 samples, against 0.452 % before. The signoff run of `make test` gives 0.417 % on the 30 samples of the spread row of signoff/armgap.toml and 0.407 % on those of signoff/armgap_sense.toml, which differ only in the extraction of the other drawn blocks. Every one of the 200 samples settled after both releases, in 5.6 to 6.6 us, and the supply current of the samples spans 36.4 to 39.3 uA at tt.
 
 The PC release circuit was checked in the 30 samples of the signoff run at tt, by probing their decks. Q sits 37 to 41 mV below VM at the end of both releases in every sample, so XMPZ is off.
 
@@ -136,7 +180,7 @@ The line bench wakes the macro at the corner's own supply and then ramps it from
 
 ## Layout
 
-The drawn core is the cell bg_core, written by layout/bg_core.py with gdstk (`make layout` writes build/layout/bg_core.gds, and `make layout-plot` draws doc/bg_core_layout.png). It measures 114.9 by 59.2 um. The resistor row lies along the top, and the pnp array is centred under it.
+The drawn core is the cell bg_core, written by layout/bg_core.py with gdstk (`make layout` writes build/layout/bg_core.gds, and `make layout-plot` draws doc/bg_core_layout.png). It measures 199.8 by 71.1 um. The resistor row lies along the top, and the pnp array is centred under it.
 
 ![bg_core layout](bg_core_layout.png)
 
@@ -151,7 +195,7 @@ D D D D D D D
 
 A met1 sheet over the array ties every base and collector ring to VSS. It is open over the ten active emitters and covers the dummy emitters, which ties them to VSS as well. Each active emitter rises to met2 through a via1 pad. The Q2 emitters are joined on met2 along the line between the two active rows, and that bus leaves the array at its left side.
 
-R3 and R4 are one row of 59 res_high_po segments (w 1.41 um, l 10.47 um) at a pitch of 1.89 um, inside a substrate tap ring. The two segments at each end are dummies with both heads on VSS. Of the 55 active places, R3 takes places 5, 16, 27, 38 and 49 (counted from the left, from 0), so one R3 segment sits among every eleven, and R4 takes the other fifty. R4 runs from VR at the left to E3 at the right, and neighbouring heads are bridged on met1, with met2 jumps across the R3 places. R3 runs from VB at the right to E2 at the left on met2 tracks above and below the heads.
+R3 and R4 are one row of 59 res_high_po segments (w 2.85 um, l 22.35 um) at a pitch of 3.33 um, inside a substrate tap ring. Each head carries four licon slots of 0.19 by 2.0 um, as in the kit's own 2.85 um cell. The two segments at each end are dummies with both heads on VSS. Of the 55 active places, R3 takes places 5, 16, 27, 38 and 49 (counted from the left, from 0), so one R3 segment sits among every eleven, and R4 takes the other fifty. R4 runs from VR at the left to E3 at the right, and neighbouring heads are bridged on met1, with met2 jumps across the R3 places. R3 runs from VB at the right to E2 at the left on met2 tracks above and below the heads.
 
 | Port | Layer | Place |
 |---|---|---|
@@ -162,27 +206,37 @@ R3 and R4 are one row of 59 res_high_po segments (w 1.41 um, l 10.47 um) at a pi
 
 ### Segment length
 
-A segment must be VT ln 8 / (5 · 4 uA) = 2689 ohm at tt and 27 C. Magic extracts a drawn 1.41 um segment as sky130_fd_pr__res_high_po_1p41. signoff simulates with the kit's combined model set, in which that name stands for the generic res_high_po at w 1.41 um, so the schematic and the extracted netlist simulate the same resistor. The length was checked with a small ngspice deck that loads the model files of the signoff run at tt, drives 4 uA through one segment at 27 C (`set num_threads=1`) and reads the operating point.
-
-| Model files | l | Resistance |
-|---|---|---|
-| combined, as in the signoff run | 10.47 um | 2689.2 ohm |
-| combined, as in the signoff run | 10.53 um | 2703.0 ohm |
-| `.lib sky130.lib.spice tt` | 10.47 um | 2676.0 ohm |
-| `.lib sky130.lib.spice tt` | 10.53 um | 2689.7 ohm |
-
-The segment is drawn at 10.47 um. The reading at 1 uA is the same. Note that plain ngspice on the kit's sky130.lib.spice loads a separately fitted res_high_po_1p41 that reads 0.5 % lower, so a length taken from it does not hold in the signoff run.
+A segment must be VT ln 8 / (5 · 4 uA) = 2689 ohm at tt and 27 C. Magic extracts a drawn 2.85 um segment as sky130_fd_pr__res_high_po_2p85 with l 22.35 um. signoff simulates with the kit's combined model set, so the length was checked with a one-segment ngspice deck on those model files at tt and 27 C. It reads 2688.9 ohm at 22.35 um and 2649.0 ohm at 22.0 um, about 114 ohm for each um. The sizing script, whose resistor table is now taken at w 2.85 um, gives the same 22.35 um. The earlier segment of w 1.41 um and l 10.47 um read 2689.2 ohm. Note that plain ngspice on the kit's sky130.lib.spice loads a separately fitted res_high_po_1p41 at w 1.41 um that reads 0.5 % lower (doc/failures.md), so lengths are always checked on the combined model set.
 
 ### Results
 
-The checks below come from `signoff run signoff/armgap_core.toml` after `make layout`, run on the drawn core before the cascoded mirror went in. The core itself has not changed since. The estimated wire loads (20 fF on VA, VB and VR) were dropped from the schematic, because the extracted netlist now carries the wiring. signoff/armgap.toml gives bg_core the same layout key, so every row of the whole circuit is judged with the extracted core.
+The checks below come from `signoff run signoff/armgap_core.toml` in `make test` on this revision.
 
 | Check | Result |
 |---|---|
 | DRC | no violation in the kit's KLayout deck or in Magic's full rules |
 | LVS | 65 devices and 4 ports match, with the dummies dropped |
-| Extraction | capacitance only, 114.6 fF of wiring in 154 capacitors, no wire resistors |
-| Area | 6804 um² |
+| Extraction | capacitance only, 162.4 fF of wiring, no wire resistors |
+| Area | 14211 um² |
+| Tempco on the extracted core | 25.8 ppm/C at tt, 23.3 at ss_cold, 28.2 at ff_hot (limit 60) |
 | Fault floating_q2_emitter | caught by LVS |
 
-The extracted wiring on the ports is 3.0 fF on VA, 2.0 fF on VB and 4.6 fF on VR. With the cascoded mirror, the signoff runs of `make test` on this revision give 24.5 ppm/C at tt, 22.1 at ss_cold and 26.8 at ff_hot on the extracted core, and the whole circuit adds 25.4 at ff_hot_low and 24.9 at ff_cold_highr (limit 60).
+## Mirror layout
+
+bg_mirror is drawn by layout/bg_mirror.py with gdstk and measures 369.1 by 174.2 um. The mains MP0 to MP4 form one array in a single n-well on VM with an n-tap guard ring. The array has 5 rows of 17 units, and a unit is two fingers of L 8 that share one drain. MP0, MP1 and MP3 have 40 fingers of 19.46 um each and MP4 has 10. MP2 has the same 40 fingers, each 3 % wider (20.04 um), which keeps the leg asymmetry inside the common centroid. Every row reads the same forwards and backwards, and rows 0 and 4, and 1 and 3, are equal, so the centroid of every device falls on the centre of the array. Each row has a dummy finger at both ends with gate, source and drain on VM, and a VM tap strip of its own, because Magic's latch-up rule wants every p-diffusion within 15 um of an n-tap. Five drain tracks (PG, X1, X2, X3 and IB) run above each row to a bus of 16 met2 tracks under the array.
+
+![bg_mirror layout](bg_mirror_layout.png)
+
+The cascodes have their bodies on their own sources, so MC1, MC2 (6 fingers each) and MC3 (24 fingers) each sit in an n-well and ring of their own on X1, X2 or X3, with a dummy at both ends tied to the source. The header XMH has its own well on VDD with the hvt implant, and XMPZ its own well on PC. XMPB, XMPQ and XMPD share a separate well on VM. The five nfets sit in one VSS p-tap ring. Every port is labelled on its met2 track.
+
+`signoff run signoff/armgap_mirror.toml` in `make test` on this revision finds no DRC violation in either deck, an LVS match, and 8354 fF of extracted wiring in an area of 64308 um². Its psrr_10k row, with the mirror extracted and the other blocks as schematics, gives 49.3 dB at tt, 48.9 at ss_cold, 49.4 at ff_hot, 50.2 at ff_hot_low and 49.4 at ff_cold_highr (limit 40). The circuit fault cascode_bias_gate_on_pg makes the same slip in layout/bg_mirror.py, so the extraction that every bench runs carries it, and the faults check of signoff/armgap.toml catches it on the tempco row. The wire loads of the schematic (CWPG, CWD1, CWD2 and CWPC) are gone, because the extraction carries the wiring.
+
+## Sense pair layout
+
+bg_sense is drawn by layout/bg_sense.py with gdstk and measures 121.2 by 104.1 um. MNa and MNb have their bodies on their own sources, so each sits in an isolated p-well inside its own deep n-well, with an n-well ring and n-tap ring on VM and a p-tap ring on the body net. The top row holds, from left to right, MNr (body on S), one half of MNa, MNb, the other half of MNa and the clamp XMK (body on D1). The pair is therefore A, B, A along one line, and the centroid of MNa falls on that of MNb. MNa has 2 + 2 fingers of 40.345 um and MNb 4 fingers of 41.555 um (3 % wider, as the leg asymmetry asks), and every pocket of the pair has a dummy finger at each end with its gate on the body net. XMK is kept small to hold well capacitance off D1.
+
+![bg_sense layout](bg_sense_layout.png)
+
+The sink bias leg MPs has 18 fingers of 21.62 um at L 8 in an n-well on VM, in two halves of nine with an n-tap row between them for the latch-up rule. MNd and MNs are interdigitated in one strip under a shared NB gate, beside MDa and MDb, in one VSS p-tap ring. The deep n-wells and n-wells put about 0.98 pF from VM to VSS, and the pocket p-wells add 237 fF from VA to VM and 168 fF from VB to VM.
+
+`signoff run signoff/armgap_sense.toml` in `make test` on this revision finds no DRC violation in either deck, an LVS match of 9 devices and 10 ports, and 1730 fF of extracted wiring, most of it well capacitance, in an area of 12611 um². Its spread row, with the sense pair extracted and the other blocks as schematics, gives 0.407 % on 30 samples (limit 0.5 %). The wire load CWS of the schematic is gone.

@@ -139,3 +139,50 @@ The first run of the model bench at tt gave model.err_mv of 5.30 mV. There were 
 - The unit pnp was fitted with an ideal diode law, a base current term and one series resistance, and missed the kit's cell by up to 145 uV over 0.15 to 12 uA. The kit's pnp_05v5 has a reverse Early voltage near 4.4 V, so q1 = 1/(1 - Vbe/VAR) is 1.11 to 1.24 for Vbe of 0.45 to 0.85 V, and a knee current near 0.4 mA, which already bends Vbe at a few microamperes. The Gummel-Poon form of doc/model.md, with both terms and the temperature laws of n and IKF, fits within 2.2 uV.
 
 With both fixed, the run of the model bench at tt gave 0.27 mV.
+
+## PG below VSS in power-down
+
+The wake bench of the landed design read PG at -0.25 V through the second power-down at tt (-0.23 V at ff_cold_highr). When PD is asserted the header opens and VM falls by the full supply within a few tens of ns. The gate area of the mains couples PG down with it, and PG stops one junction below VSS. XMPD, the pfet that ties PG to VM in power-down, is off once VM is near 0 V, so nothing pulls PG back. Each release then started from a different PG, and the two releases of one run differed by up to 10 % in their peak at tt. The fix is the nfet XMNPG beside XMPD, gate on PDI, which holds PG on VM once VM has fallen. In `signoff sim` runs of the wake bench at the five locked corners on the schematic blocks with the old core drawn, the lowest PG went from -0.25 V to -0.014 V at tt and from -0.27 V to -0.037 V at ss_cold.
+
+## Overshoot on wake
+
+The wake bench of the landed design peaked at 43 % over the final VREF at ff_cold_highr and 14 % at ff_hot, where VREF also fell back to 55 % of final 4 us after release. We probed the inner nets in copies of the signoff decks (design decks, not part of the project) and found three causes.
+
+- The kick (MNs, w 1 and l 2, gate on KICK) sank 60 to 114 uA from PG. The sense through NB lags PG by about 0.15 us, in which PG fell about 80 mV past its final value at ff_cold_highr, so every leg ran at about twice its current.
+- D2 then rose to VM. MNc became a follower that lifted S, Y could not fall below S, and MNf kept sinking from PG. D2 came back only at the error current over its own capacitance, and the core undershot by 12 % once it did.
+- At the hot corners the kick lets go early, at a small share of the core current, because its pull-up is a fixed current and the core current is PTAT. The core then stalls near half its current for 2 to 3 us, while Y slews at the current of its load (a copy of the legs, so half its 1 uA) over Cc (3.2 pF), and then overshoots.
+
+Each fix was run with wake, pulse and ramp at the five locked corners (`signoff sim`, copies of the tree, the other blocks as schematics).
+
+| Attempt | Change | Worst wake peak | Result |
+|---|---|---|---|
+| 1 | MNs at l 8 | 23 % at ff_cold_highr, 11.5 % at ff_hot | kept, then replaced by attempt 5 |
+| 2 | kick threshold raised (pull-up at l 10, l 14 or l 7) | stays on at ff_cold_highr, VREF 1.35 to 1.58 V | dropped, a fixed pull-up is a larger share of the PTAT core current when cold |
+| 3 | D1-D2 clamps with their bodies on VSS | 22 % at ff_cold_highr | no effect, with body effect the clamps open only far from balance |
+| 4 | Cc 1.6 pF with Rz 520 kohm, Y load 2 uA (MNc at 2 uA) | 21 % at ff_cold_highr, 1.6 % at ff_hot | kept |
+| 5 | MNs w 2 and l 1 with a 50 kohm degeneration | 6.9 % at ff_cold_highr, dip to 88 % | kept |
+| 6 | clamp XMK from D2 to D1, body on D1 | 5.1 % at ss_cold, 4.9 % at ff_hot_low | kept |
+| 7 | Cc 0.8 pF with Rz 1 Mohm | phase margin -12 to 3 degrees | dropped |
+| 8 | constant pull-up on Y (pfet_01v8, w 0.42, l 20 or 8, gate on VSS) | VREF stuck at 1.33 to 1.83 V | dropped, MNc cannot sink it |
+| 9 | VM and D1 grounded in power-down (two more nfets), tried on the final netlist as schematics | 1.9 % at ff_cold_highr, but PG 0.34 V below VSS and a 10.6 % dip after the pulse | dropped |
+| 10 | S sink at 4 uA with MNr twice as wide, from the review, tried on the final netlist as schematics | 0.5 % at ff_cold_highr, but 10.8 % at ff_hot_low, the ramp at ss_cold at 18.7 us and the supply current at 38.9 uA | dropped |
+
+Attempt 6 left every wake and pulse peak at the five corners within 7.1 %. The spread work below then put 1.5 times the gate area on PG, and the peaks at the hot corners rose again, to 7 to 13 % with the drawn mirror and sense pair. The degeneration went from 50 to 36 kohm, because with the drawn mirror the ramp at ss_cold took 19.1 us to settle against the 20 us limit. doc/core.md gives the figures of the final netlist. The aim of 5 % is not met at the hot corners, and it stands in signoff/pending.
+
+## Spread before drawing
+
+`make spread-long` gave 0.452 % on the landed design, against the aim of 0.40 %. We ran 200 samples of the wake bench at tt (`signoff sim`, copies of the tree with the wake fixes of attempt 6 above) for each candidate.
+
+| Candidate | spread, 200 samples | Cost |
+|---|---|---|
+| after the wake fixes, mains as landed | 0.456 % | |
+| every PG device 1.5 times wider | 0.424 % | hot wake peaks 6 to 10 % |
+| the same, R3 and R4 segments at four times the area, buffer pair at four times the area | 0.392 % | core 200 by 71 um |
+
+The buffer pair at four times the area (W 80.56, L 2) cut the buffer's phase margin to 51.5 degrees at ff_hot_low and its crossover to 4.1 MHz at ss_cold, against the 4 MHz that the rejection at 10 kHz needs. The pair is therefore at about twice the area (W 53.88, L 1.41), and a run of W 56.96 and L 1.41 gave 55.7 degrees and 4.65 MHz there.
+
+Every PG device twice as wide gave 0.401 % on 60 samples, but the ramp at ss_cold settled in 19.9 us and the hot wake peaks rose to 10 to 13 %, so it was dropped. Copies at L 4 in place of L 8 for the devices that need no matching (MP0, MP4, MPs) would have saved gate area, but their threshold differs from the L 8 legs, and the supply current rose from 36.5 to 42.6 uA.
+
+## Wire loads in the drawn schematics
+
+The first LVS of the drawn mirror and sense pair failed, because their schematics still held the estimated wire loads (CWPG, CWD1, CWD2 and CWPC in bg_mirror, CWS in bg_sense), and signoff refuses an ideal element that can't be drawn. The wire loads were removed, as they were from bg_core, because the extracted netlists carry the wiring.
