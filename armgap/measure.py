@@ -90,21 +90,27 @@ def box_tempco(temperature, value, span=(-40.0, 125.0), tolerance=0.01):
 
 # SETTLING
 
-def settling_time(time, value, start, end, window=(1.15, 1.27), band=0.005):
-    """Time from start until value last leaves the band of +-band times the
-    final value, which is the value at end. The final value must lie in
-    window, so that a trace hung at zero or half way can never pass."""
+def _release(name, time, value, start, end, window):
+    """The trace as arrays and its final value at end, which must lie in window,
+    so that a trace hung at zero or half way can never pass."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
-    _finite("settling", time, value)
-    _increasing("settling", time)
+    _finite(name, time, value)
+    _increasing(name, time)
     if not time[0] <= start < end <= time[-1]:
-        raise MeasurementError(f"settling: window {start:g} to {end:g} s is not inside the trace")
+        raise MeasurementError(f"{name}: window {start:g} to {end:g} s is not inside the trace")
 
     final = value_at(time, value, end)
     if not window[0] <= final <= window[1]:
-        raise MeasurementError(f"settling: final value {final:.4f} V at {end * 1e6:.3f} us is outside "
+        raise MeasurementError(f"{name}: final value {final:.4f} V at {end * 1e6:.3f} us is outside "
                                f"{window[0]:g} to {window[1]:g} V")
+    return time, value, final
+
+
+def settling_time(time, value, start, end, window=(1.15, 1.27), band=0.005):
+    """Time from start until value last leaves the band of +-band times the
+    final value, which is the value at end."""
+    time, value, final = _release("settling", time, value, start, end, window)
 
     # Window samples with interpolated ends
     inner = (time > start) & (time < end)
@@ -127,17 +133,7 @@ def excursions(time, value, start, end, window=(1.15, 1.27)):
     final value at end. The overshoot is the highest point after start. The
     undershoot is the lowest point after the trace first reaches its final
     value, and is zero when it never comes back below it."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    _finite("excursions", time, value)
-    _increasing("excursions", time)
-    if not time[0] <= start < end <= time[-1]:
-        raise MeasurementError(f"excursions: window {start:g} to {end:g} s is not inside the trace")
-
-    final = value_at(time, value, end)
-    if not window[0] <= final <= window[1]:
-        raise MeasurementError(f"excursions: final value {final:.4f} V at {end * 1e6:.3f} us is outside "
-                               f"{window[0]:g} to {window[1]:g} V")
+    time, value, final = _release("excursions", time, value, start, end, window)
 
     inner = (time > start) & (time <= end)
     v = np.concatenate((value[inner], [final]))

@@ -1,31 +1,14 @@
-import argparse
-import math
 import os
 from pathlib import Path
 
 import gdstk
 
+import drawing
+from drawing import NWELL, DIFF, TAP, POLY, POLYRES, LICON, LI, MCON, MET1, MET1_LABEL, VIA1, MET2, MET2_LABEL, RPM, PSDM, NPC, snap
+
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_GDS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
 PNP = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
-
-# LAYERS
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-POLYRES = (66, 13)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-MET1_LABEL = (68, 5)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-MET2_LABEL = (69, 5)
-RPM = (86, 20)
-PSDM = (94, 20)
-NPC = (95, 20)
 
 # PNP ARRAY
 UNIT = 6.7  # pitch of the kit's cell, which ends in half a collector ring
@@ -49,35 +32,10 @@ R3_PLACES = [49, 38, 27, 16, 5]  # R3_1 to R3_5
 R4_PLACES = [place for place in range(PLACES) if place not in R3_PLACES]  # R4_1 to R4_50
 
 WIRE = 0.5
-GRID = 0.005
 
 
-def snap(value):
-    return round(value / GRID) * GRID
 
-
-class Drawing:
-    def __init__(self, cell):
-        self.cell = cell
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-    def cuts(self, layer, size, space, x0, y0, x1, y1):
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        pitch = size + space
-        columns = max(1, math.floor((x1 - x0 + space) / pitch + 1e-6))
-        rows = max(1, math.floor((y1 - y0 + space) / pitch + 1e-6))
-        left = snap((x0 + x1 - columns * pitch + space) / 2)
-        bottom = snap((y0 + y1 - rows * pitch + space) / 2)
-        for column in range(columns):
-            for row in range(rows):
-                x, y = left + column * pitch, bottom + row * pitch
-                self.box(layer, x, y, x + size, y + size)
-
+class Drawing(drawing.Drawing):
     def via1(self, x, y):
         self.box(MET1, x - 0.35, y - 0.35, x + 0.35, y + 0.35)
         self.box(MET2, x - 0.35, y - 0.35, x + 0.35, y + 0.35)
@@ -87,9 +45,6 @@ class Drawing:
         half = WIRE / 2
         for (xa, ya), (xb, yb) in zip(points, points[1:]):
             self.box(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
-
-    def label(self, layer, text, x, y):
-        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
 
 
 # PNP UNITS
@@ -269,9 +224,4 @@ def build(path):
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", type=Path, default=Path("build/layout"))
-    arguments = parser.parse_args()
-    cell = build(arguments.out / "bg_core.gds")
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"bg_core {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    drawing.main("bg_core", build)

@@ -1,27 +1,9 @@
-import argparse
-import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import gdstk
 
-# LAYERS
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-MET2_LABEL = (69, 5)
-HVTP = (78, 44)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
-LVTN = (125, 44)
+import drawing
+from drawing import NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, VIA1, MET2, MET2_LABEL, HVTP, NSDM, PSDM, NPC, LVTN, snap
 
 # FINGERS
 SD = 0.5  # source and drain stripe between gates
@@ -30,7 +12,6 @@ RING = 0.5
 GAP = 0.8  # diffusion to the inside of a tap ring
 TRACK = 0.4
 TRACK_PITCH = 0.8
-GRID = 0.005
 
 # MAIN ARRAY
 # A to E are XMP0 to XMP4, and a unit is two fingers on one drain.
@@ -83,30 +64,8 @@ ISLAND_GAP = 2.5
 DEVICE_GAP = 1.5
 
 
-def snap(value):
-    return round(value / GRID) * GRID
 
-
-class Drawing:
-    def __init__(self, cell):
-        self.cell = cell
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-    def cuts(self, layer, size, space, x0, y0, x1, y1):
-        pitch = size + space
-        columns = max(1, math.floor((x1 - x0 + space) / pitch + 1e-6))
-        rows = max(1, math.floor((y1 - y0 + space) / pitch + 1e-6))
-        left = snap((x0 + x1 - columns * pitch + space) / 2)
-        bottom = snap((y0 + y1 - rows * pitch + space) / 2)
-        for column in range(columns):
-            for row in range(rows):
-                x, y = left + column * pitch, bottom + row * pitch
-                self.box(layer, x, y, x + size, y + size)
-
+class Drawing(drawing.Drawing):
     def via1(self, x, y):
         self.cuts(VIA1, 0.15, 0.17, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
@@ -115,9 +74,6 @@ class Drawing:
 
     def track(self, y, x0, x1):
         self.box(MET2, x0, y - TRACK / 2, x1, y + TRACK / 2)
-
-    def label(self, layer, text, x, y):
-        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
 
     # The rings carry li only, so that met1 routes can cross them.
     def ring(self, x0, y0, x1, y1, implant):
@@ -354,9 +310,4 @@ def build(path):
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", type=Path, default=Path("build/layout"))
-    arguments = parser.parse_args()
-    cell = build(arguments.out / "bg_mirror.gds")
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"bg_mirror {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    drawing.main("bg_mirror", build)

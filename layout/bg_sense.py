@@ -1,27 +1,7 @@
-import argparse
-import math
-from pathlib import Path
-
 import gdstk
 
-# LAYERS
-DNWELL = (64, 18)
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-MET1_LABEL = (68, 5)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-MET2_LABEL = (69, 5)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
-LVTN = (125, 44)
+import drawing
+from drawing import DNWELL, NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, MET1_LABEL, VIA1, MET2, MET2_LABEL, NSDM, PSDM, NPC, LVTN, snap
 
 # DEVICE GEOMETRY
 REGION = 0.45  # source or drain width between gates
@@ -48,35 +28,10 @@ MPS_W, MPS_L, MPS_FINGERS = 21.62, 8, 9  # two halves, 389.16 in all
 SINK_W, SINK_L = 1.995, 4  # MNd two fingers, MNs three
 DRAIN_W, DRAIN_L = 1, 1
 
-GRID = 0.005
 
 
-def snap(value):
-    return round(value / GRID) * GRID
 
-
-class Drawing:
-    def __init__(self, cell):
-        self.cell = cell
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-    def cuts(self, layer, size, space, x0, y0, x1, y1):
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        pitch = size + space
-        columns = max(1, math.floor((x1 - x0 + space) / pitch + 1e-6))
-        rows = max(1, math.floor((y1 - y0 + space) / pitch + 1e-6))
-        left = snap((x0 + x1 - columns * pitch + space) / 2)
-        bottom = snap((y0 + y1 - rows * pitch + space) / 2)
-        for column in range(columns):
-            for row in range(rows):
-                x, y = left + column * pitch, bottom + row * pitch
-                self.box(layer, x, y, x + size, y + size)
-
+class Drawing(drawing.Drawing):
     def via1(self, x, y):
         self.box(MET1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
         self.box(MET2, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
@@ -86,9 +41,6 @@ class Drawing:
         self.box(MET1, x - STRAP / 2, y_from, x + STRAP / 2, y_to)
         if via:
             self.via1(x, y_to)
-
-    def label(self, layer, text, x, y):
-        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
 
 
 class Strip:
@@ -323,9 +275,4 @@ def build(path):
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", type=Path, default=Path("build/layout"))
-    arguments = parser.parse_args()
-    cell = build(arguments.out / "bg_sense.gds")
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"bg_sense {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    drawing.main("bg_sense", build)

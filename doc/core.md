@@ -180,7 +180,7 @@ The line bench wakes the macro at the corner's own supply and then ramps it from
 
 ## Layout
 
-The drawn core is the cell bg_core, written by layout/bg_core.py with gdstk (`make layout` writes build/layout/bg_core.gds, and `make layout-plot` draws doc/bg_core_layout.png). It measures 199.8 by 71.1 um. The resistor row lies along the top, and the pnp array is centred under it.
+The drawn core is the cell bg_core, written by layout/bg_core.py with gdstk (`make layout` writes build/layout/bg_core.gds, and `make layout-plot` draws doc/bg_core_layout.png). The three layout scripts share the layer numbers and the box, cut and label primitives of layout/drawing.py. It measures 199.8 by 71.1 um. The resistor row lies along the top, and the pnp array is centred under it.
 
 ![bg_core layout](bg_core_layout.png)
 
