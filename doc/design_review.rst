@@ -164,7 +164,7 @@ cases below are that review's, with the fixes made while the mirror and the sens
        drawn block draw anew.
      - high
      - Every device on PG is 1.5 times wider, the R3 and R4 segments have four times the area and the buffer pair
-       about twice. ``make spread-long`` gives SPREAD_LONG_FIGURE on 200 samples with the core, mirror and sense pair
+       about twice. ``make spread-long`` gives 0.392 % on 200 samples with the core, mirror and sense pair
        drawn and extracted.
      - the spread rows of signoff/armgap.toml and signoff/armgap_sense.toml, and ``make spread-long``.
    * - A dropout aim of 1.45 V is below the floor of the cascoded leg 3 at ff_hot, near 1.53 V, and psrr_dc is set by
@@ -178,7 +178,7 @@ cases below are that review's, with the fixes made while the mirror and the sens
      - medium
      - Both targets call ``signoff run CONFIG --only spec``, which honours each row's corners and stretch flag, and
        run the benches that no row uses through ``signoff sim``, which judges nothing there.
-     - ``make plots`` and ``make crossings`` on this revision (doc/core.md).
+     - ``make plots`` and ``make crossings`` on this revision, which both exit 0 (doc/core.md gives the crossings run).
 
 Wake and spread changes
 -----------------------
@@ -206,7 +206,7 @@ worked the cases by hand and with single kit devices in ngspice. The note was co
      - wake and pulse (a 0.5 us power-down 2 us into the wake) at every locked corner and at the crossings, with the
        peak, the dip and the lowest PG printed (``make margins``, ``make crossings``).
    * - The note said the kick lets go at about half the core current when hot. With a fixed pull-up against a PTAT
-       core it lets go at a smaller share when hot, about 16 % at 125 C by hand.
+       core it lets go at a smaller share when hot, about 16 % at 125 C by the review's hand figures.
      - low
      - The note now says that the kick lets go early when hot and the core stalls near half its current, which is what
        the probes of the wake bench show.
