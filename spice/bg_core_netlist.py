@@ -1,4 +1,3 @@
-"""Types out spice/bg_core.spice, the regular part of the core: ten pnp units and the R3, R4 segments."""
 from pathlib import Path
 
 SEGMENT = "w=2.85 l=22.35"  # unit segment of res_high_po, 2.69 kohm at tt
