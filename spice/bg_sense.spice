@@ -11,7 +11,7 @@ XMND NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=3.99 l=4 ad=1.157 as=1.157 pd=8.56 
 XMNS S NB VSS VSS sky130_fd_pr__nfet_01v8 w=5.99 l=4 ad=1.737 as=1.737 pd=12.6 ps=12.6 $ MNr 1 uA plus MNc 2 uA
 
 * D2 CLAMP
-* Without it D2 winds up to VM after an overshoot, and the core undershoots by 10 % at ff_cold_highr.
+* Without it D2 winds up to VM after an overshoot, and the core undershoots by 12 % at ff_cold_highr.
 XMK D2 D2 D1 D1 sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ body on D1, off within 0.3 V of balance
 
 * POWER-DOWN

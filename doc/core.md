@@ -242,3 +242,7 @@ bg_sense is drawn by layout/bg_sense.py with gdstk and measures 121.2 by 104.1 u
 The sink bias leg MPs has 18 fingers of 21.62 um at L 8 in an n-well on VM, in two halves of nine with an n-tap row between them for the latch-up rule. MNd and MNs are interdigitated in one strip under a shared NB gate, beside MDa and MDb, in one VSS p-tap ring. The deep n-wells and n-wells put about 0.98 pF from VM to VSS, and the pocket p-wells add 237 fF from VA to VM and 168 fF from VB to VM.
 
 `signoff run signoff/armgap_sense.toml` in `make test` on this revision finds no DRC violation in either deck, an LVS match of 9 devices and 10 ports, and 1730 fF of extracted wiring, most of it well capacitance, in an area of 12611 um². Its spread row, with the sense pair extracted and the other blocks as schematics, gives 0.407 % on 30 samples (limit 0.5 %). The wire load CWS of the schematic is gone.
+
+## Not drawn
+
+bg_amp, bg_buffer, bg_startup and bg_pdctl are still schematics with estimated wire loads, and the macro is not assembled, so no GDS, LEF or extraction of the whole macro exists yet. signoff/pending lists each. The drawn blocks are checked for DRC, LVS and capacitance-only extraction. Antenna rules, density and wire resistance are not checked, as signoff notes in each run.
