@@ -6,7 +6,7 @@ CORNER ?= tt
 CORNERS := tt,ss_cold,ff_hot,ff_hot_low,ff_cold_highr
 comma := ,
 
-.PHONY: setup tables sizes wake model derivation plots margins area spread-groups spread-long crossings layout layout-plot test signoff pending clean
+.PHONY: setup tables sizes wake model derivation plots margins area spread-groups spread-long crossings layout macro layout-plot test signoff pending clean
 
 # SET-UP
 setup: $(VENV)/done
@@ -75,16 +75,26 @@ crossings: setup layout
 	  --corner ss_cold_lowr,ss_hot_low,tt_hot_low --samples 0 -j 3 --out build/crossings_margins
 
 # LAYOUT
+BLOCKS := bg_core bg_mirror bg_sense bg_amp bg_buffer bg_startup bg_pdctl
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 layout: setup
-	$(VENV_PYTHON) layout/bg_core.py --out build/layout
-	$(VENV_PYTHON) layout/bg_mirror.py --out build/layout
-	$(VENV_PYTHON) layout/bg_sense.py --out build/layout
+	for block in $(BLOCKS); do $(VENV_PYTHON) layout/$$block.py --out build/layout || exit 1; done
+
+# The LEF comes from Magic's writer, read from the GDS that the script has just written.
+macro: layout
+	$(VENV_PYTHON) layout/armgap.py --blocks build/layout --out build/macro
+	GDS=build/macro/armgap.gds CELL=armgap LEF=build/macro/armgap.lef \
+	  magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lef.tcl > build/macro/lef.log 2>&1
+	grep -q "^END armgap" build/macro/armgap.lef
 
 # The plot needs the klayout module, which the EDA Python has and the venv does not.
-layout-plot: layout
+layout-plot: macro
 	$(or $(PYTHON_EXE),$(PYTHON)) layout/plot.py build/layout/bg_core.gds doc/bg_core_layout.png
-	$(or $(PYTHON_EXE),$(PYTHON)) layout/plot.py build/layout/bg_mirror.gds doc/bg_mirror_layout.png --width 900
-	$(or $(PYTHON_EXE),$(PYTHON)) layout/plot.py build/layout/bg_sense.gds doc/bg_sense_layout.png --width 900
+	for block in $(filter-out bg_core,$(BLOCKS)); do \
+	  $(or $(PYTHON_EXE),$(PYTHON)) layout/plot.py build/layout/$$block.gds doc/$${block}_layout.png --width 900 || exit 1; \
+	done
+	$(or $(PYTHON_EXE),$(PYTHON)) layout/plot.py build/macro/armgap.gds doc/armgap_layout.png --width 1200
 
 # TESTS AND SIGN-OFF
 # Each stage prints its own time, so that a slow stage shows in the CI log.
@@ -95,7 +105,7 @@ test: tables
 	@$(call STAGE,signoff,$(MAKE) --no-print-directory signoff)
 	@$(call STAGE,pending,$(MAKE) --no-print-directory pending)
 
-signoff: setup layout
+signoff: setup macro
 	set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config; \

@@ -4,7 +4,7 @@ from pathlib import Path
 import gdstk
 
 import drawing
-from drawing import NWELL, DIFF, TAP, POLY, POLYRES, LICON, LI, MCON, MET1, MET1_LABEL, VIA1, MET2, MET2_LABEL, RPM, PSDM, NPC, snap
+from drawing import TAP, POLY, POLYRES, LICON, LI, MCON, MET1, MET1_LABEL, VIA1, MET2, MET2_LABEL, RPM, PSDM, NPC, snap
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_GDS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
@@ -22,10 +22,10 @@ ROLES = ["D D D D D D D",
 # RESISTOR ARRAY
 SEGMENT_W = 2.85
 SEGMENT_L = 22.35  # body length that Magic reports, 2.69 kohm at tt
+LAND = SEGMENT_W / 2 - 0.05  # half width of a head's met1
 HEAD = 2.08  # poly beyond the body at each end, as the kit's cell draws it
 SLOTS = (0.26, 0.97)  # inner edges of the licon slots, off the centre line
 PITCH = 3.33
-LAND = SEGMENT_W / 2 - 0.05  # half width of a head's met1
 DUMMIES = 2  # at each end
 PLACES = 55
 R3_PLACES = [49, 38, 27, 16, 5]  # R3_1 to R3_5
@@ -90,20 +90,21 @@ def pnp_array(draw, pnp, x0, y0):
 
 
 # RESISTOR SEGMENTS
-def segment(draw, x, y):
-    half = SEGMENT_W / 2
-    top = y + SEGMENT_L
+def segment(draw, x, y, width=SEGMENT_W, length=SEGMENT_L, slots=SLOTS):
+    half = width / 2
+    land = half - 0.05  # as LAND at the core's width
+    top = y + length
     draw.box(POLY, x - half, y - HEAD, x + half, top + HEAD)
     draw.box(POLYRES, x - half, y, x + half, top)
     draw.box(NPC, x - half - 0.095, y - HEAD - 0.095, x + half + 0.095, top + HEAD + 0.095)
     pads = []
     for edge, out in ((y, -1), (top, 1)):
-        for inner in SLOTS:
+        for inner in slots:
             for side in (-1, 1):
                 draw.box(LICON, x + side * inner, edge, x + side * (inner + 0.19), edge + out * 2.0)
         draw.box(LI, x - half, edge - out * 0.08, x + half, edge + out * HEAD)
         draw.cuts(MCON, 0.17, 0.19, x - half + 0.08, edge + out * 0.01, x + half - 0.08, edge + out * 1.98)
-        draw.box(MET1, x - LAND, edge - out * 0.055, x + LAND, edge + out * 2.05)
+        draw.box(MET1, x - land, edge - out * 0.055, x + land, edge + out * 2.05)
         pads.append((x, edge + out * 1.0))
     return pads
 

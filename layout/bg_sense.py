@@ -166,6 +166,49 @@ def content(strips):
             max(strip.x1 for strip in strips), max(strip.top for strip in strips))
 
 
+class SplitPfet:
+    """XMPS and its copies: two halves of nine fingers in one n-well, with an n-tap row between
+    them to keep every p-diffusion within 15 um of an n-tap."""
+
+    def __init__(self, draw, left, top, drain, gate="PG", source="VM"):
+        self.draw = draw
+        self.source = source
+        x = left + 0.2 + RING + CLEAR
+        regions = [source if index % 2 == 0 else drain for index in range(MPS_FINGERS + 1)]
+        upper_y = top - HEAD - MPS_W
+        self.middle_y = upper_y - 0.13 - CLEAR - RING
+        lower_y = self.middle_y - CLEAR - HEAD - MPS_W
+        self.upper = Strip(draw, x, upper_y, MPS_W, MPS_L, regions, [gate] * MPS_FINGERS, kind="p")
+        self.lower = Strip(draw, x, lower_y, MPS_W, MPS_L, regions, [gate] * MPS_FINGERS, kind="p")
+        px0, py0, px1, py1 = (value + offset for value, offset in
+                              zip(content([self.upper, self.lower]), (-CLEAR, -CLEAR, CLEAR, CLEAR)))
+        self.bar = ring(draw, px0, py0, px1, py1, "n")
+        self.well = (px0 - RING - 0.2, py0 - RING - 0.2, px1 + RING + 0.2, py1 + RING + 0.2)
+        draw.box(NWELL, *self.well)
+        self.spine_x = px0 - RING / 2
+
+        # n-tap row between the halves
+        middle_y = self.middle_y
+        draw.box(TAP, px0, middle_y, px1, middle_y + RING)
+        draw.box(LI, px0, middle_y, px1, middle_y + RING)
+        draw.box(NSDM, px0, middle_y - 0.125, px1, middle_y + RING + 0.125)
+        draw.cuts(LICON, 0.17, 0.17, px0 + 0.29, middle_y + 0.12, px1 - 0.29, middle_y + RING - 0.12)
+
+    def wire(self, buses):
+        """Drains and gates up to their buses, the source to the ring and up the left side."""
+        draw, upper, lower, middle_y = self.draw, self.upper, self.lower, self.middle_y
+        # The two halves are stacked finger over finger, so every column carries one net straight through.
+        for centre, net in lower.regions:
+            if net == self.source:
+                draw.riser(centre, self.bar, upper.y1 - 0.02, via=False)
+                draw.cuts(MCON, 0.17, 0.19, centre - 0.085, middle_y + 0.12, centre + 0.085, middle_y + RING - 0.12)
+            else:
+                draw.riser(centre, lower.y0 + 0.02, buses[net])
+        for centre, net in lower.gates:
+            draw.riser(centre, lower.y1 + 0.22, buses[net])
+        draw.riser(self.spine_x, self.bar, buses[self.source])
+
+
 # TOP CELL
 def build(path):
     library = gdstk.Library("armgap", unit=1e-6, precision=1e-9)
@@ -213,28 +256,11 @@ def build(path):
         buses[net] = pocket_bottom - 0.6 - index * BUS_PITCH
 
     # ROW OF PFET AND SUBSTRATE NFETS
-    # The pfet's n-well keeps 4.5 um from the deep n-well. It is drawn as two halves of nine fingers
-    # with an n-tap row between them, to keep every p-diffusion within 15 um of an n-tap.
+    # The pfet's n-well keeps 4.5 um from the deep n-well.
     row2_top = snap(min(buses["PG"] - 0.6, deep_bottom - 4.6) - 0.2 - RING - CLEAR)
-    left = -2.0
-    x = left + 0.2 + RING + CLEAR
-    mps_regions = ["VM" if index % 2 == 0 else "NB" for index in range(MPS_FINGERS + 1)]
-    upper_y = row2_top - HEAD - MPS_W
-    middle_y = upper_y - 0.13 - CLEAR - RING
-    lower_y = middle_y - CLEAR - HEAD - MPS_W
-    upper = Strip(draw, x, upper_y, MPS_W, MPS_L, mps_regions, ["PG"] * MPS_FINGERS, kind="p")
-    lower = Strip(draw, x, lower_y, MPS_W, MPS_L, mps_regions, ["PG"] * MPS_FINGERS, kind="p")
-    px0, py0, px1, py1 = (value + offset for value, offset in zip(content([upper, lower]), (-CLEAR, -CLEAR, CLEAR, CLEAR)))
-    mps_bar = ring(draw, px0, py0, px1, py1, "n")
-    draw.box(NWELL, px0 - RING - 0.2, py0 - RING - 0.2, px1 + RING + 0.2, py1 + RING + 0.2)
-    well_right = px1 + RING + 0.2
-    spine_x = px0 - RING / 2
-
-    # n-tap row between the halves
-    draw.box(TAP, px0, middle_y, px1, middle_y + RING)
-    draw.box(LI, px0, middle_y, px1, middle_y + RING)
-    draw.box(NSDM, px0, middle_y - 0.125, px1, middle_y + RING + 0.125)
-    draw.cuts(LICON, 0.17, 0.17, px0 + 0.29, middle_y + 0.12, px1 - 0.29, middle_y + RING - 0.12)
+    mps = SplitPfet(draw, -2.0, row2_top, "NB")
+    well_right = mps.well[2]
+    spine_x = mps.spine_x
 
     x = well_right + 1.0 + RING + CLEAR
     sink = Strip(draw, x, row2_top - HEAD - SINK_W, SINK_W, SINK_L,
@@ -251,16 +277,7 @@ def build(path):
         strip.wire(buses, geometry["bar_y"], {body})
         draw.riser(geometry["ring_left"], geometry["bar_y"], buses[body])
         draw.riser(geometry["vm_x"], geometry["vm_y"], buses["VM"])
-    # The two halves are stacked finger over finger, so every column carries one net straight through.
-    for centre, net in lower.regions:
-        if net == "VM":
-            draw.riser(centre, mps_bar, upper.y1 - 0.02, via=False)
-            draw.cuts(MCON, 0.17, 0.19, centre - 0.085, middle_y + 0.12, centre + 0.085, middle_y + RING - 0.12)
-        else:
-            draw.riser(centre, lower.y0 + 0.02, buses[net])
-    for centre, net in lower.gates:
-        draw.riser(centre, lower.y1 + 0.22, buses[net])
-    draw.riser(spine_x, mps_bar, buses["VM"])
+    mps.wire(buses)
     sink.wire(buses, vss_bar, {"VSS"})
     drains.wire(buses, vss_bar, {"VSS"})
 

@@ -19,6 +19,13 @@ MET1_LABEL = (68, 5)
 VIA1 = (68, 44)
 MET2 = (69, 20)
 MET2_LABEL = (69, 5)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+MET4_LABEL = (71, 5)
+MET4_PIN = (71, 16)
+CAPM = (89, 44)
 HVTP = (78, 44)
 RPM = (86, 20)
 NSDM = (93, 44)
@@ -57,6 +64,13 @@ class Drawing:
 
     def label(self, layer, text, x, y):
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
+
+    def port_buses(self, buses, left, right, ports, width=0.4):
+        """One met2 bus a net from left to right, each port labelled near its left end."""
+        for y in buses.values():
+            self.box(MET2, left, y - width / 2, right, y + width / 2)
+        for net in ports:
+            self.label(MET2_LABEL, net, left + 0.5, buses[net])
 
 
 def main(name, build):

@@ -126,7 +126,7 @@ DEVICES = [
     Mos("bg_startup.XMNK", "nfet_01v8", 4.0, 2 * UNIT, 14.1, "copy of the sink bias, outruns the pull-up"),
     Fixed("bg_startup.XMNP", "nfet_01v8", 1.0, 1.0, SWITCH),
     Fixed("bg_startup.XMNS", "nfet_01v8", 2.0, 1.0, "kick sink on PG, 17 to 24 uA with its degeneration"),
-    Fixed("bg_startup.XRK", "res_high_po", 1.0, 110.0, "36 kohm, kick degeneration"),
+    Fixed("bg_startup.XRK", "res_high_po", 1.0, 35.87, "35 kohm in three segments, kick degeneration", count=3),
 
     # BG_BUFFER
     Mos("bg_buffer.XM1", "nfet_01v8", 1.41, 2 * UNIT, 23.5, "input pair, 76 um2 for the offset spread"),

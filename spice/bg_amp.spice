@@ -16,6 +16,4 @@ XRF F VSS VSS sky130_fd_pr__res_high_po w=1 l=250 $ 82 kohm, keeps MNc saturated
 * POWER-DOWN
 XMDY Y PDI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the follower off
 
-* WIRE LOADS
-CWY Y VSS 10f
 .ends bg_amp

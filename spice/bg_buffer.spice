@@ -38,11 +38,4 @@ XM10 G2 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2
 XM11 IB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias off
 XM12 OUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ discharges 5 pF in about 0.2 us
 
-* WIRE LOADS
-Cwire_out OUT VSS 10f
-Cwire_comp COMP VSS 5f
-Cwire_ib IB VSS 5f
-Cwire_pd PD VSS 5f
-Cwire_pdb PDB VSS 5f
-
 .ends bg_buffer

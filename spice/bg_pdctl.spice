@@ -8,8 +8,4 @@ XM2 PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 XM3 PDI PDB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the buffer header gate, about 0.5 pF
 XM4 PDI PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 1 for leakage
 
-* WIRE LOADS
-Cwire_pdi PDI VSS 5f
-Cwire_pdb PDB VSS 5f
-
 .ends bg_pdctl

@@ -11,8 +11,8 @@ XMNP KICK PDI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 * The kick is degenerated, so it sinks 17 to 24 uA over the corners in place of 60 to 114 uA.
 * A stronger kick overshoots PG before the sense through NB can stop it.
 XMNS PG KICK KS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ kick current from PG
-XRK KS VSS VSS sky130_fd_pr__res_high_po w=1 l=110 $ 36 kohm, a weaker kick slows the ramp at ss_cold
+XRK_1 KS K1 VSS sky130_fd_pr__res_high_po w=1 l=35.87 $ one of three folded segments, 35.3 kohm at tt in all as one of l 110, a weaker kick slows the ramp at ss_cold
+XRK_2 K1 K2 VSS sky130_fd_pr__res_high_po w=1 l=35.87
+XRK_3 K2 VSS VSS sky130_fd_pr__res_high_po w=1 l=35.87
 
-* WIRE LOADS
-CWK KICK VSS 5f
 .ends bg_startup

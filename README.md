@@ -16,37 +16,42 @@ armgap is a 1.2 V bandgap reference hard macro for SKY130. It runs from 1.62 to 
  PD ───┴ bg_pdctl    PDI, PDB to every block
 ```
 
-armgap has no logic of its own beyond the power-down inverters, which are transistors in bg_pdctl, so it has no RTL, Icarus bench or OpenROAD flow.
+armgap has no logic of its own beyond the power-down inverters, which are transistors in bg_pdctl, so it has no RTL or OpenROAD flow. Its behavioural Verilog view is a model for top-level simulation, not logic, so it has no synthesis flow either.
 
 The datasheet is doc/datasheet.md. The core and its analysis are described in doc/core.md, its model and the stable-point derivation in doc/model.md, and the review of the plan in doc/design_review.rst.
 
 ## Results
 
-The whole circuit is simulated with every block as transistors. bg_core, bg_mirror and bg_sense are drawn and extracted (capacitance only), and bg_amp, bg_startup, bg_buffer and bg_pdctl are schematics with estimated wire loads. The figures below come from `signoff run signoff/armgap.toml`, the run that `make test` makes, at the five locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 125 C, low R and C), ff_hot_low (ff, 1.62 V, 125 C, low R and C) and ff_cold_highr (ff, 1.98 V, -40 C, high R and C). The worst corner is named.
+The whole circuit is simulated with every block as transistors, and every block is drawn and extracted (capacitance only). The figures below come from `signoff run signoff/armgap.toml`, the run that `make test` makes, on the extracted blocks, at the five locked corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot (ff, 1.98 V, 125 C, low R and C), ff_hot_low (ff, 1.62 V, 125 C, low R and C) and ff_cold_highr (ff, 1.98 V, -40 C, high R and C). The worst corner is named.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| VREF at tt | 1.17 to 1.25 V | 1.2362 V | tt | schematic, extracted core, mirror and sense pair | met |
-| VREF at every corner | 1.15 to 1.27 V | 1.2307 to 1.2362 V | ff_cold_highr, tt | the same | met |
-| VREF after a 1 ms ramp | 1.15 to 1.27 V | 1.2307 to 1.2362 V | ff_cold_highr, tt | the same | met |
-| Box tempco, -40 to 125 C | 60 ppm/C | 28.2 ppm/C | ff_hot | the same | met |
-| Box tempco at tt (stretch) | 30 ppm/C | 25.8 ppm/C | tt | the same | met |
-| Spread, sigma/mean of 30 samples | 0.5 % | 0.417 % | tt | the same | met |
-| PSRR at 10 kHz | 40 dB | 46.8 dB | ss_cold | the same | met |
-| PSRR at DC (stretch) | 55 dB | 50.7 dB | ff_hot_low | the same | missed, pending |
-| Core loop phase margin | 45 deg | 59.0 deg | ff_hot_low | the same | met |
-| Buffer phase margin | 45 deg | 56.3 deg | ff_hot_low | the same | met |
-| Settling after PD release | 20 us | 8.7 us | ss_cold | the same | met |
-| Settling from a 10 us supply ramp | 20 us | 15.9 us | ss_cold | the same | met |
+| VREF at tt | 1.17 to 1.25 V | 1.2360 V | tt | extracted blocks | met |
+| VREF at every corner | 1.15 to 1.27 V | 1.2304 to 1.2360 V | ff_cold_highr, tt | the same | met |
+| VREF after a 1 ms ramp | 1.15 to 1.27 V | 1.2304 to 1.2360 V | ff_cold_highr, tt | the same | met |
+| Box tempco, -40 to 125 C | 60 ppm/C | 28.3 ppm/C | ff_hot | the same | met |
+| Box tempco at tt (stretch) | 30 ppm/C | 25.9 ppm/C | tt | the same | met |
+| Spread, sigma/mean of 30 samples | 0.5 % | 0.418 % | tt | the same | met |
+| PSRR at 10 kHz | 40 dB | 47.3 dB | ss_cold | the same | met |
+| PSRR at DC (stretch) | 55 dB | 50.1 dB | ff_hot_low | the same | missed, pending |
+| Core loop phase margin | 45 deg | 59.4 deg | ff_hot_low | the same | met |
+| Buffer phase margin | 45 deg | 55.5 deg | ff_hot_low | the same | met |
+| Settling after PD release | 20 us | 8.9 us | ss_cold | the same | met |
+| Settling from a 10 us supply ramp | 20 us | 16.1 us | ss_cold | the same | met |
 | Supply current, less the load | 40 uA | 37.8 uA | tt | the same | met |
-| Power-down current | 200 nA | 2.6 nA | ff_hot | the same | met |
-| Model against transistors, -40 to 125 C | 2 mV | 0.32 mV | ff_cold_highr | model against the same | met |
-| Dropout, supply at which VREF has moved 1 mV | 1.55 V | 1.541 V | ff_hot | the same | met |
+| Power-down current | 200 nA | 1.8 nA | ff_hot | the same | met |
+| Model against transistors, -40 to 125 C | 2 mV | 0.29 mV | ff_hot | model against the same | met |
+| Dropout, supply at which VREF has moved 1 mV | 1.55 V | 1.544 V | ff_hot | the same | met |
 | Core tempco (signoff/armgap_core.toml) | 60 ppm/C | 28.2 ppm/C | ff_hot | extracted core | met |
 | PSRR at 10 kHz (signoff/armgap_mirror.toml) | 40 dB | 48.9 dB | ss_cold | extracted mirror | met |
-| Spread (signoff/armgap_sense.toml) | 0.5 % | 0.407 % | tt | extracted sense pair | met |
+| Spread (signoff/armgap_sense.toml) | 0.5 % | 0.430 % | tt | extracted sense pair | met |
+| Core loop phase margin (signoff/armgap_amp.toml) | 45 deg | 61.0 deg | ff_hot_low | extracted gain stage | met |
+| Buffer phase margin (signoff/armgap_buffer.toml) | 45 deg | 55.3 deg | ff_hot_low | extracted buffer | met |
+| Settling from the ramp (signoff/armgap_startup.toml) | 20 us | 16.3 us | ss_cold | extracted start-up | met |
+| Power-down current (signoff/armgap_pdctl.toml) | 200 nA | 2.7 nA | ff_hot | extracted PD control | met |
+| VREF at every corner (signoff/armgap_macro.toml) | 1.15 to 1.27 V | 1.2304 to 1.2360 V | ff_cold_highr, tt | extracted macro | met |
 
-The dropout row is the project's own. It keeps the supply at which VREF has moved 1 mV on a slow ramp down at 1.55 V or lower, so that no change raises it. Every configuration ends SIGNOFF PASS in that run. The wake, pulse, ramp and dropout benches also print the peak and dip of every release and the lowest PG, which doc/core.md and the datasheet give at every corner. The aim of a wake peak within 5 % of final is not met at every corner, and signoff/pending says where. The pulse and line benches have no row, so `signoff run` leaves them out, and `make margins` runs them. The configurations signoff/armgap_core.toml, signoff/armgap_mirror.toml and signoff/armgap_sense.toml also hold DRC, LVS and extraction of their drawn block. doc/core.md describes the core, its mirror, the sense pair and their layouts, and doc/failures.md every failed attempt. Everything that is not met or not built is listed in signoff/pending, which CI prints.
+The dropout row is the project's own. It keeps the supply at which VREF has moved 1 mV on a slow ramp down at 1.55 V or lower, so that no change raises it. Every configuration ends SIGNOFF PASS in that run. The wake, pulse, ramp and dropout benches also print the peak and dip of every release and the lowest PG, which doc/core.md and the datasheet give at every corner. The aim of a wake peak within 5 % of final is not met at every corner, and signoff/pending says where. The pulse and line benches have no row, so `signoff run` leaves them out, and `make margins` runs them. The configuration of each drawn block, and signoff/armgap_macro.toml for the assembled macro, also hold DRC, LVS and extraction of their cell, and the macro's LEF. Each of them simulates its row with its own cell extracted and the other blocks as schematics, except the macro's, which simulates the extraction of the whole macro. doc/core.md describes the core, its blocks, their layouts and the macro, and doc/failures.md every failed attempt. Everything that is not met or not built is listed in signoff/pending, which CI prints. The trimmed variant armgap_trim, whose limits are already in signoff/, is not built yet, and signoff/pending lists it with each of its configurations.
 
 ## Use
 
@@ -57,7 +62,19 @@ make wake    # the wake bench at tt: output voltage, settling time and supply cu
 make test    # the Python tests, signoff on every configuration, then the pending list
 ```
 
-`make wake CORNER=ss_cold` runs another corner. `make layout` draws the core, the mirror and the sense pair into build/layout, and `make layout-plot` draws their PNGs in doc/. `make crossings` judges every row at the locked corners and the three crossings of benches/crossings/armgap_crossings.toml (ss_cold_lowr, ss_hot_low, tt_hot_low), and runs the pulse and line benches at the crossings. `make margins` runs the pulse and line benches at the five locked corners, `make spread-long` runs 200 mismatch samples of the wake bench at tt, and `make spread-groups` splits the spread by device group. `make sizes` prints every device size with the figure that set it, from the gm/ID and Vbe tables that `make tables` builds into build/tables. `make model` runs the model bench at the five corners, `make derivation` prints the stable-point table of doc/model.md from it, `make plots` remakes the plots of the datasheet from simulation, and `make area` prints the device area of each block.
+`make wake CORNER=ss_cold` runs another corner. `make layout` draws the seven blocks into build/layout, `make macro` assembles them into build/macro/armgap.gds and writes build/macro/armgap.lef, and `make layout-plot` draws their PNGs in doc/. `make crossings` judges every row at the locked corners and the three crossings of benches/crossings/armgap_crossings.toml (ss_cold_lowr, ss_hot_low, tt_hot_low), and runs the pulse and line benches at the crossings. `make margins` runs the pulse and line benches at the five locked corners, `make spread-long` runs 200 mismatch samples of the wake bench at tt, and `make spread-groups` splits the spread by device group. `make sizes` prints every device size with the figure that set it, from the gm/ID and Vbe tables that `make tables` builds into build/tables. `make model` runs the model bench at the five corners, `make derivation` prints the stable-point table of doc/model.md from it, `make plots` remakes the plots of the datasheet from simulation, and `make area` prints the device area of each block.
+
+## Views
+
+| View | Where | Made or checked by |
+|---|---|---|
+| GDS of the macro | build/macro/armgap.gds | `make macro`, checked by signoff/armgap_macro.toml (DRC, LVS, extraction) |
+| LEF of the macro | build/macro/armgap.lef | `make macro` (Magic's LEF writer), checked by signoff/armgap_macro.toml |
+| SPICE netlist | spice/armgap.spice, spice/armgap_open.spice and the seven blocks in spice/ | LVS of every block and of the macro in `make test` |
+| Behavioural Verilog | verilog/armgap.v | tests/test_verilog_view.py in `make test`, an Icarus bench (verilog/armgap_tb.v) against the datasheet's typical output and wake time |
+| Datasheet | doc/datasheet.md | the signoff runs of `make test`, as its last table says |
+
+The GDS and LEF are built from source and never committed.
 
 ## Tools
 
@@ -66,7 +83,8 @@ make test    # the Python tests, signoff on every configuration, then the pendin
 | ngspice 45 | every simulation, one thread a run |
 | SKY130 PDK (sky130A) in $PDK_ROOT | device models |
 | Python 3.11 with venv | measurement code, model, tables, sizing, layout, plots and tests (numpy, scipy, sympy, matplotlib, pytest and gdstk are installed into .venv) |
-| Magic, netgen and KLayout | DRC, LVS and extraction of the drawn blocks, through signoff |
+| Magic, netgen and KLayout | DRC, LVS and extraction of the drawn blocks and the macro, through signoff, and the macro's LEF (Magic) |
+| Icarus Verilog | the bench of the behavioural view |
 | Python with the klayout module ($PYTHON_EXE) | the layout plot, `make layout-plot` only |
 | GNU make | the build |
 | signoff | the project's sign-off |

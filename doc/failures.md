@@ -186,3 +186,25 @@ Every PG device twice as wide gave 0.401 % on 60 samples, but the ramp at ss_col
 ## Wire loads in the drawn schematics
 
 The first LVS of the drawn mirror and sense pair failed, because their schematics still held the estimated wire loads (CWPG, CWD1, CWD2 and CWPC in bg_mirror, CWS in bg_sense), and signoff refuses an ideal element that can't be drawn. The wire loads were removed, as they were from bg_core, because the extracted netlists carry the wiring.
+
+The same happened to bg_amp (CWY), bg_buffer (five wire loads), bg_startup (CWK) and bg_pdctl (two), and their wire loads went the same way.
+
+## Buffer via2 enclosure
+
+The first drawn bg_buffer failed DRC in both decks (KLayout via2.4, Magic via2.4a). The met2 under the pair of via2 cuts that join the MIM's bottom plate to the OUT bus was 0.6 um wide, exactly the width of the cuts, so it had no enclosure at their ends. The strip is now 0.8 um wide.
+
+## Buffer pair dummies kept by LVS
+
+LVS of the first drawn bg_buffer found eight nfets against seven. The end dummies of the input pair had source and drain on TAIL and their gate on VSS through the ring, and a dummy is dropped only when its gate, source and drain share one net. The dummy gates are now joined to the outer TAIL regions in li, so they sit off at VGS = 0 and are dropped.
+
+## MIM over-counted under met4
+
+With met4 over the whole top plate of Cc in bg_amp, Magic extracted 68 fF from D2 to CM across the capacitor, about 4 % more than the drawn 1.6 pF, because it counts met4 over the bottom plate that the top plate shields in silicon. The met4 now covers one strip with a single column of via3. The parasitic fell to 5.7 fF, and the worst pm_core of signoff/armgap_amp.toml went from 62.4 to 61.1 degrees, closer to the schematic's 60.6.
+
+## VSS drop across bg_amp
+
+bg_amp first had its VSS port on a bus along its bottom edge. The macro's met3 drop to the VSS trunk in the channel above would then have crossed the whole block. The VSS port moved to the channel side, and the bottom strap stays unlabelled.
+
+## Segment heads in the drawn resistors
+
+RZ of bg_amp is 32 segments of w 1 and l 50, and RF five. Each segment brings its own contact heads (about 300 ohm) and 0.247 um of extra effective length, so the extracted RZ is about 2.3 % above the single device of the schematic and RF about 1.9 %. LVS matches the merged segments against one device of the full length in the schematic, so the head resistance can't be taken out of the segment length. We have not corrected the values, because pm_core holds at every corner with them (61.0 degrees at ff_hot_low on the extracted bg_amp). bg_startup's XRK has three segments of l 35.87, which read 35.27 kohm in series as one device of l 110 does. The schematic carries them as three instances, because the match kept them apart there.

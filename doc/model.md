@@ -40,7 +40,7 @@ VREF = VR + Vbuffer
 
 The pnp is fitted from 0.15 to 12 uA, which covers Q1 and Q3 (I1 is 2.7 uA at ff_cold_highr and 5.7 uA at ff_hot, at the corner temperature) and the Q2 units at an eighth of that. These decks hold no self-biased loop, since every current is forced, so they use DC sweeps and an operating point, and the bench fails if ngspice reports a failed operating point. The macro deck starts every point from power-down in a transient. The mirror bench sinks the master current from PG, as the follower does, holds VA and VB at the model's Vbe1 and VR at the model's VR, and sweeps VA - VB by 1 mV either way. Vos is where MNb carries exactly the current of leg 2. D2 is held at D1 by a controlled source, which assumes that the potential matching of the core is exact. The bench runs three passes, each with the master current that gives the model's I1 in leg 1.
 
-Every figure from here on comes from `make derivation` at commit a97ff70, which ran the model bench at the five locked corners with `signoff sim`, on bg_core extracted and the other blocks as schematics, unless it names another run. They have not been remade since the mirror and the sense pair were drawn and resized. On the present revision the signoff run of `make test` gives model.err_mv of 0.17 to 0.32 mV over the five corners (0.32 mV at ff_cold_highr), the model again lying below the transistors at every point, and the stable-point terms at tt of legs -24.2 mV, base +0.6, ideality +6.6 and offset +0.004 mV, with an effective R4/R3 of 9.68. The signoff run of `make test` runs the same bench and gives the same model.err_mv. The fitted unit agrees with the kit's cell within 1.6 to 2.8 uV over the fitted range, and Q1 and the Q2 bank of the drawn core agree with it within 1.5 uV.
+Every figure from here on comes from `make derivation` at commit a97ff70, which ran the model bench at the five locked corners with `signoff sim`, on bg_core extracted and the other blocks as schematics, unless it names another run. They have not been remade since the other blocks were drawn and the mirror and the sense pair resized. On the present revision, with every block extracted, the model bench of the signoff run of `make test` gives model.err_mv of 0.11 to 0.29 mV over the five corners (0.29 mV at ff_hot), the model again lying below the transistors at every point, and the stable-point terms at tt of legs -24.2 mV, base +0.6, ideality +6.6 and offset +0.004 mV, with an effective R4/R3 of 9.68. The fitted unit agrees with the kit's cell within 1.6 to 2.8 uV over the fitted range, and Q1 and the Q2 bank of the drawn core agree with it within 1.5 uV.
 
 | Parameter | tt | ss_cold | ff_hot | ff_cold_highr |
 |---|---|---|---|---|
