@@ -56,7 +56,7 @@ The table gives the worse of the two releases of the wake bench, the release aft
 | ff_hot | 2.9 % | 0.05 % | 12.1 % | 0.12 % | 21.2 % | -7 mV | 14.3 % |
 | ff_hot_low | 6.6 % | 0.09 % | 12.5 % | 0.22 % | 11.9 % | -7 mV | 8.6 % |
 | ff_cold_highr | 15.0 % | 8.6 % | 7.5 % | 6.3 % | 0.1 % | +42 mV | 43.9 % |
-| ss_cold_lowr | 12.8 % | 2.9 % | 1.8 % | 1.2 % | 1.5 % | +125 mV | |
+| ss_cold_lowr | 10.1 % | 2.8 % | 2.8 % | 0.63 % | 1.5 % | +91 mV | |
 
 The wake and ramp figures at the five locked corners come from the signoff run of `make test` on this revision, and the pulse figures from `make margins` on the same netlist, with every block drawn and extracted. The ss_cold_lowr row comes from `make crossings` on this revision. The last column is the landed design's wake bench (`signoff sim`, schematic blocks with the core drawn). The ramp overshoots most at ff_hot, because the core wakes at a fraction of its current while the supply is still rising, and the stall and the slew of Y then act as after a release.
 
@@ -123,9 +123,9 @@ The dropout bench wakes the macro at the corner's supply, moves the supply to 1.
 | ff_hot | 1.544 V | 1.474 V |
 | ff_hot_low | 1.544 V | 1.474 V |
 | ff_cold_highr | 1.426 V | 1.304 V |
-| ss_cold_lowr | 1.515 V | 1.446 V |
-| ss_hot_low | 1.529 V | 1.467 V |
-| tt_hot_low | 1.523 V | 1.460 V |
+| ss_cold_lowr | 1.507 V | 1.440 V |
+| ss_hot_low | 1.530 V | 1.468 V |
+| tt_hot_low | 1.525 V | 1.460 V |
 
 The locked corners come from the signoff run of `make test`, where a row of signoff/armgap.toml holds the 1 mV figure at 1.55 V or lower, and the crossings from a `signoff sim` run of the dropout bench on the crossing configuration, both on this netlist. ff_hot and ff_hot_low differ only in the supply they wake at, so they give the same figures. The landed design reached its 1 mV point at 1.54 V at ff_hot, 1.46 V at tt and 1.36 V at ss_cold in the same kind of ramp, so the changes here moved it by under 10 mV at the hot corner.
 
@@ -158,25 +158,25 @@ The PC release circuit was checked in the 30 samples of the signoff run at tt, b
 
 ## Corners outside CI
 
-`make crossings` judges every row at the five locked corners and at three that are not locked, from benches/crossings/armgap_crossings.toml, with `signoff run --only spec`, and runs the pulse and line benches, which no row uses, at the three crossings alone. ss_cold_lowr (ss, 1.62 V, -40 C, low R and C) is the crossing of slow and cold with passives against transistors. ss_hot_low (ss, 1.62 V, 125 C, low R and C) and tt_hot_low (tt, 1.62 V, 125 C) were added after the review of the cascoded mirror, because the leg 3 main and cascode have the least room at the low supply and 125 C. The run of this revision, with the core, the mirror and the sense pair drawn and extracted, passes every row at all eight corners, misses only the stretch row psrr_dc, and exits 0 after 17.5 minutes with three simulations at a time.
+`make crossings` judges every row at the five locked corners and at three that are not locked, from benches/crossings/armgap_crossings.toml, with `signoff run --only spec`, and runs the pulse and line benches, which no row uses, at the three crossings alone. ss_cold_lowr (ss, 1.62 V, -40 C, low R and C) is the crossing of slow and cold with passives against transistors. ss_hot_low (ss, 1.62 V, 125 C, low R and C) and tt_hot_low (tt, 1.62 V, 125 C) were added after the review of the cascoded mirror, because the leg 3 main and cascode have the least room at the low supply and 125 C. The run of this revision, with every block drawn and extracted, passes every row at all eight corners, misses only the stretch row psrr_dc, and exits 0 after 21.8 minutes with three simulations at a time.
 
 | Bench | ss_cold_lowr | ss_hot_low | tt_hot_low |
 |---|---|---|---|
-| wake, VREF | 1.2323 V | 1.2347 V | 1.2335 V |
-| wake, settling | 6.9 us | 6.8 us | 7.4 us |
-| wake, peak and dip | 12.8 % and 2.9 % | 8.8 % and 0.09 % | 7.5 % and 0.01 % |
-| wake, supply current | 35.5 uA | 54.5 uA | 46.4 uA |
-| wake, power-down current | 0.24 nA | 2.3 nA | 2.4 nA |
-| pulse, settling and peak | 6.6 us, 1.8 % | 7.7 us, 13.0 % | 7.3 us, 12.2 % |
-| ramp, settling and peak | 13.2 us, 1.5 % | 15.1 us, 10.4 % | 16.0 us, 10.6 % |
-| slow_ramp, VREF | 1.2323 V | 1.2347 V | 1.2335 V |
-| tempco | 25.4 ppm/C | 25.4 ppm/C | 25.0 ppm/C |
-| psrr, 10 kHz and DC | 47.5 and 53.1 dB | 49.9 and 53.3 dB | 49.0 and 54.1 dB |
-| line, slope and span | -0.92 mV/V, 0.34 mV | 0.32 mV/V, 0.12 mV | 0.41 mV/V, 0.16 mV |
-| loop_core | 60.7 deg at 344 kHz | 59.9 deg at 353 kHz | 64.2 deg at 294 kHz |
-| loop_buffer | 61.8 deg at 6.24 MHz | 56.5 deg at 5.77 MHz | 65.3 deg at 5.00 MHz |
-| dropout, 1 mV and 5 mV | 1.515 and 1.446 V | 1.529 and 1.467 V | 1.523 and 1.460 V |
-| model, err_mv | 0.24 mV | 0.24 mV | 0.20 mV |
+| wake, VREF | 1.2320 V | 1.2345 V | 1.2333 V |
+| wake, settling | 6.9 us | 6.8 us | 7.2 us |
+| wake, peak and dip | 10.1 % and 2.8 % | 8.5 % and 0.08 % | 6.4 % and 0.01 % |
+| wake, supply current | 35.5 uA | 54.5 uA | 46.5 uA |
+| wake, power-down current | 0.32 nA | 1.4 nA | 1.6 nA |
+| pulse, settling and peak | 6.8 us, 2.8 % | 8.4 us, 13.4 % | 8.4 us, 13.2 % |
+| ramp, settling and peak | 13.3 us, 1.5 % | 15.0 us, 9.5 % | 15.7 us, 9.6 % |
+| slow_ramp, VREF | 1.2320 V | 1.2345 V | 1.2333 V |
+| tempco | 25.6 ppm/C | 25.6 ppm/C | 25.1 ppm/C |
+| psrr, 10 kHz and DC | 48.1 and 54.7 dB | 50.0 and 52.7 dB | 49.2 and 53.5 dB |
+| line, slope and span | -0.82 mV/V, 0.30 mV | 0.40 mV/V, 0.15 mV | 0.50 mV/V, 0.19 mV |
+| loop_core | 61.4 deg at 343 kHz | 60.5 deg at 351 kHz | 65.1 deg at 293 kHz |
+| loop_buffer | 60.6 deg at 5.95 MHz | 55.6 deg at 5.51 MHz | 64.1 deg at 4.78 MHz |
+| dropout, 1 mV and 5 mV | 1.507 and 1.440 V | 1.530 and 1.468 V | 1.525 and 1.460 V |
+| model, err_mv | 0.11 mV | 0.11 mV | 0.12 mV |
 
 Every block works at these corners, so no case is added to signoff/pending. The supply current row holds at tt only and is not judged at the crossings, where it reaches 54.5 uA at 125 C. The tempco bench sweeps temperature itself, so ss_cold_lowr and ss_hot_low give the same figure, and the model bench likewise. The line bench wakes the macro at the corner's own supply and then ramps it from 1.62 to 1.98 V over 3.6 ms. Note that the DC rejection is taken at 1.62 V, while the line figure is the mean slope from 1.62 to 1.98 V.
 
