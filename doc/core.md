@@ -253,7 +253,7 @@ bg_amp is drawn by layout/bg_amp.py with gdstk and measures 214.9 by 70.8 um. On
 
 bg_buffer is drawn by layout/bg_buffer.py with gdstk and measures 114.7 by 40.2 um. Two rows face one channel of met2 buses, with Rz and Cc at the right end.
 
-- The input pair XM1 and XM2 has eight fingers of 13.47 um at L 1.41 in the order ABBA ABBA, two fingers to a unit on a shared drain, with a dummy at each end on the tail side, inside its own VSS p-tap guard ring.
+- The input pair XM1 and XM2 has eight fingers of 13.47 um at L 1.41, two fingers to a unit on a shared drain, in the unit order A B B A, so both centroids fall on the middle of the strip. A dummy at each end sits on the tail side, and the strip has its own VSS p-tap guard ring.
 - The mirror load XM3 and XM4 (lvt) has eight fingers of 3.005 um at L 3 in the same order, with dummies on VDD at both ends, in its own n-well and n-tap guard ring.
 - XM5 (lvt, two fingers), its header XM6 (four fingers) and XM10 share a second n-well.
 - The bias unit XM7, the four tail units and the eight sink units form one row in the order OOTOOTITOOTOO (O sink, T tail, I bias), so the centroid of each group falls on XM7, with dummies at both ends. Each unit is two fingers of 1.01 um, which LVS merges back to w 2.02.

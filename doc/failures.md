@@ -208,3 +208,7 @@ bg_amp first had its VSS port on a bus along its bottom edge. The macro's met3 d
 ## Segment heads in the drawn resistors
 
 RZ of bg_amp is 32 segments of w 1 and l 50, and RF five. Each segment brings its own contact heads (about 300 ohm) and 0.247 um of extra effective length, so the extracted RZ is about 2.3 % above the single device of the schematic and RF about 1.9 %. LVS matches the merged segments against one device of the full length in the schematic, so the head resistance can't be taken out of the segment length. We have not corrected the values, because pm_core holds at every corner with them (61.0 degrees at ff_hot_low on the extracted bg_amp). bg_startup's XRK has three segments of l 35.87, which read 35.27 kohm in series as one device of l 110 does. The schematic carries them as three instances, because the match kept them apart there.
+
+## Macro drops found no landing
+
+The first run of layout/armgap.py stopped with no room to drop a port of bg_sense and then of bg_core. The script looked for the port's shape as the first met2 polygon under the label, which was a via pad, and it asked for the whole 0.42 um via pad to fit inside a 0.4 um bus. On bg_core the ports are single 0.7 um wires, narrower than the span it searched. It now merges each block's metal before it looks, asks only for the cut and its enclosure to land on the port's shape, and tries every place along the shape from the label outwards.
