@@ -6,7 +6,7 @@ CORNER ?= tt
 CORNERS := tt,ss_cold,ff_hot,ff_hot_low,ff_cold_highr
 comma := ,
 
-.PHONY: setup tables sizes wake model derivation plots margins area spread-groups spread-long crossings layout macro layout-plot test signoff pending clean
+.PHONY: setup tables sizes wake model derivation trim-design trim-codes plots margins area spread-groups spread-long crossings layout macro layout-plot test signoff run-time pending clean
 
 # SET-UP
 setup: $(VENV)/done
@@ -36,6 +36,20 @@ model: setup layout
 # The table of doc/model.md, from the parameters that the model bench wrote at each corner.
 derivation: model
 	$(VENV_PYTHON) -m armgap.stable_point $(foreach corner,$(subst $(comma), ,$(CORNERS)),build/model/spec/model/$(corner)/parameters.json)
+
+# TRIMMED VARIANT
+# Design figures of armgap_trim, the branch, the tap string and the divider, on the model that the
+# model bench of armgap fits at each corner.
+trim-design: model
+	$(VENV_PYTHON) -m armgap.trim_design $(foreach corner,$(subst $(comma), ,$(CORNERS)),build/model/spec/model/$(corner))
+
+# The full set of code cases that CI shortens: both end codes at every corner, and the 30 samples
+# swept every 5 C. signoff sim judges the rows of the benches that it runs at the given corners.
+trim-codes: setup layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/armgap_trim.toml wake loop_buffer \
+	  --corner $(CORNERS) --at code=0,127 --samples 0 -j 3 --out build/trim_codes
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/armgap_trim.toml trim \
+	  --corner tt --samples 30 --at full_sweep=1 -j 3 --out build/trim_samples
 
 # DATASHEET PLOTS
 # The run folder is cleared first, so that no file of an earlier run reaches the plots. signoff run
@@ -103,13 +117,27 @@ STAGE = start=$$(date +%s); echo "=== $(1)"; $(2); echo "=== $(1) took $$(( $$(d
 test: tables
 	@$(call STAGE,pytest,$(VENV_PYTHON) -m pytest -q tests)
 	@$(call STAGE,signoff,$(MAKE) --no-print-directory signoff)
+	@$(call STAGE,run time,$(MAKE) --no-print-directory run-time)
 	@$(call STAGE,pending,$(MAKE) --no-print-directory pending)
 
+# The configurations run three at a time, the two whole circuits first, each on three cores, so
+# that no core waits on the tail of one run. Each run writes its own log, and every log is printed
+# in the order of the list once all have ended.
+CONFIGS := armgap_trim armgap $(filter-out armgap_trim armgap,$(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))))
+SIGNOFF_LOGS := build/signoff_logs
+
 signoff: setup macro
-	set -e; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config; \
-	done
+	rm -rf $(SIGNOFF_LOGS)
+	mkdir -p $(SIGNOFF_LOGS)
+	status=0; $(MAKE) --no-print-directory -j 3 -k $(CONFIGS:%=$(SIGNOFF_LOGS)/%.log) || status=1; \
+	for config in $(CONFIGS); do cat $(SIGNOFF_LOGS)/$$config.log; done; exit $$status
+
+$(SIGNOFF_LOGS)/%.log:
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/$*.toml -j 3 > $@ 2>&1 || { echo "signoff run signoff/$*.toml failed" >> $@; exit 1; }
+
+# CPU minutes by configuration and bench, from the run folders of the last signoff runs.
+run-time:
+	@$(VENV_PYTHON) -m armgap.run_time build/signoff
 
 pending:
 	@echo "PENDING (signoff/pending)"

@@ -1,7 +1,9 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy import optimize
+
+from armgap import measure
 
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5  # V/K
 KELVIN = 273.15
@@ -225,3 +227,210 @@ def spread(core, celsius, legs, sigma_vbe_v, sigma_difference_v, sigma_ratio):
     }
     terms["total_mv"] = float(np.sqrt(sum(value ** 2 for value in terms.values())))
     return terms
+
+
+# TRIMMED VARIANT
+
+TAPS = 128
+MIDDLE_CODE = 64
+TEMPERATURES = np.arange(-40.0, 125.1, 5.0)
+NEWTON_STEPS = 30
+
+
+def scaled(resistor, factor):
+    return Resistor(resistor.ohm * factor, resistor.tc1, resistor.tc2)
+
+
+# CURVATURE BRANCH
+
+@dataclass
+class Branch:
+    """bg_curv. QP carries a copy p I1 of leg 1 and the branch current Ic. MN1 puts
+    about VbeP across RX, a pfet copy c of that current biases QC, and MN2 puts about
+    VbeC on the far end of RC, whose near end is EP. MN2 takes Ic out of VRT. Each
+    follower pair is in weak inversion with slope n, so its two sources differ by
+    n VT ln of the ratio of their current densities.
+
+        VbeP = Vbe(p I1 + Ic)
+        IX   = (VbeP + n VT ln((p I1 / Wp) / (IX / W1))) / RX
+        VbeC = Vbe(c IX)
+        Ic   = (VbeC + n VT ln((c IX / Wc) / (Ic / W2)) - VbeP) / RC
+
+    With n = 0 the followers are ideal, and the model states what the pnps and
+    resistors alone give."""
+    copy: float                 # p
+    rx: Resistor
+    rc: Resistor
+    ctat_copy: float = 1.0      # c
+    slope: float = 0.0          # n
+    widths: tuple = (1.0, 1.0, 1.0, 1.0)  # Wp, W1, Wc, W2 of MNp, MN1, MNc, MN2, um
+
+    def _ctat(self, vbe_p, ip, celsius):
+        """IX, by fixed-point steps. The follower term moves IX by well under a tenth
+        of its own change, so the steps converge fast."""
+        rx = self.rx.at(celsius)
+        vt = thermal_voltage(celsius)
+        width_p, width_1 = self.widths[:2]
+        current = vbe_p / rx
+        for _ in range(NEWTON_STEPS):
+            offset = self.slope * vt * np.log((ip / width_p) / (current / width_1)) if self.slope else 0.0
+            current = (vbe_p + offset) / rx
+        return current
+
+    def solve(self, pnp, i1, celsius):
+        """(Ic, VbeP, VbeC), by Newton steps on Ic."""
+        i1, celsius = np.broadcast_arrays(np.asarray(i1, dtype=float), np.asarray(celsius, dtype=float))
+        rc = self.rc.at(celsius)
+        vt = thermal_voltage(celsius)
+        ip = self.copy * i1
+        width_c, width_2 = self.widths[2:]
+
+        def error(current):
+            vbe_p = pnp.vbe(ip + current, celsius)
+            ictat = self.ctat_copy * self._ctat(vbe_p, ip, celsius)
+            vbe_c = pnp.vbe(ictat, celsius)
+            offset = (self.slope * vt * np.log((ictat / width_c) / (np.maximum(current, 1e-15) / width_2))
+                      if self.slope else 0.0)
+            return current - (vbe_c + offset - vbe_p) / rc, vbe_p, vbe_c
+
+        current = np.full_like(i1, 0.1e-6)
+        step = 1e-11
+        for _ in range(NEWTON_STEPS):
+            here = error(current)[0]
+            slope = (error(current + step)[0] - here) / step
+            current = np.maximum(current - here / slope, 1e-12)
+        residual, vbe_p, vbe_c = error(current)
+        if not np.all(np.abs(residual) < 1e-12):
+            raise ArithmeticError("branch current solve did not converge")
+        if np.any(current <= 1e-12):
+            raise ArithmeticError("the branch current leaves MN2 without current")
+        return current, vbe_p, vbe_c
+
+
+# TRIMMED CORE
+
+_CURRENTS = {}
+
+
+def branch_currents(core, celsius, legs):
+    """I1 at each temperature, kept for the design searches that vary R4 alone."""
+    key = (id(core), celsius, legs.leg2, legs.leg3, legs.pair_offset_v)
+    if key not in _CURRENTS:
+        _CURRENTS[key] = np.array([core.branch_current(value, legs) for value in celsius])
+    return _CURRENTS[key]
+
+
+@dataclass
+class TrimCore:
+    """bg_core_trim with bg_trim and bg_curv. Leg 3 drives b I1 into VR. The top
+    section of R4 and the tap string share it between VR and VRT, and the rest of
+    R4 and Q3 carry b I1 - Ic.
+
+        VRT     = Vbe(b I1 - Ic) + (b I1 - Ic) Rb
+        VR      = VRT + b I1 (Rt || Rs)
+        tap(k)  = VRT + (k / 128) (VR - VRT)
+        VREF(k) = G (tap(k) + Vbuffer)"""
+    core: Core                  # pnp and R3 of the core, R4 unused
+    segment: Resistor           # unit segment of R3, R4 and the string
+    top: int                    # segments of R4 above VRT
+    bottom: int                 # segments of R4 below VRT
+    branch: Branch | None
+    gain: float                 # G, from bg_divider
+    taps: int = TAPS
+    r4_tc_extra: float = 0.0    # the alternative: R4 that many per C above R3
+
+    def _r4(self, count, celsius):
+        value = self.segment.at(celsius) * count
+        return value * (1.0 + self.r4_tc_extra * (np.asarray(celsius, dtype=float) - REFERENCE_C))
+
+    def nodes(self, celsius, legs):
+        """I1, Ic, VRT and VR at each temperature."""
+        celsius = np.atleast_1d(np.asarray(celsius, dtype=float))
+        i1 = branch_currents(self.core, tuple(celsius), legs)
+        i3 = legs.leg3 * i1
+        ic = (self.branch.solve(self.core.pnp, i1, celsius)[0] if self.branch is not None
+              else np.zeros_like(i1))
+        if np.any(ic >= i3):
+            raise ArithmeticError("the branch takes all of leg 3")
+        string = self.segment.at(celsius) * self.taps
+        top = self._r4(self.top, celsius)
+        vrt = self.core.pnp.vbe(i3 - ic, celsius) + (i3 - ic) * self._r4(self.bottom, celsius)
+        vr = vrt + i3 * top * string / (top + string)
+        return i1, ic, vrt, vr
+
+    def tap(self, code, celsius, legs):
+        _, _, vrt, vr = self.nodes(celsius, legs)
+        return vrt + np.asarray(code, dtype=float) / self.taps * (vr - vrt)
+
+    def vref(self, code, celsius, legs):
+        return self.gain * (self.tap(code, celsius, legs) + legs.buffer_offset_v)
+
+    def step(self, celsius, legs):
+        """VREF for one code, at the output."""
+        _, _, vrt, vr = self.nodes(celsius, legs)
+        return self.gain * (vr - vrt) / self.taps
+
+
+# TRIM
+
+def best_fraction(trim_core, legs, temperatures=TEMPERATURES):
+    """Tap fraction k/128 with the least box tempco, and that tempco. A coarse scan
+    finds the valley, and a bounded search refines it."""
+    _, _, vrt, vr = trim_core.nodes(temperatures, legs)
+
+    def tempco(fraction):
+        return measure.box_tempco(temperatures, vrt + fraction * (vr - vrt))
+
+    fractions = np.linspace(-1.0, 2.0, 61)
+    start = fractions[int(np.argmin([tempco(value) for value in fractions]))]
+    found = optimize.minimize_scalar(tempco, bounds=(start - 0.05, start + 0.05), method="bounded",
+                                     options={"xatol": 1e-5})
+    return float(found.x), float(found.fun)
+
+
+def trimmed(trim_core, legs, target, temperatures=TEMPERATURES):
+    """Code nearest to target at 27 C, as the trim bench computes it from the two end
+    codes, and the box tempco at that code. Raises when target is out of range."""
+    low = float(trim_core.vref(0, REFERENCE_C, legs)[0])
+    high = float(trim_core.vref(trim_core.taps - 1, REFERENCE_C, legs)[0])
+    step = (high - low) / (trim_core.taps - 1)
+    code = int(round((target - low) / step))
+    if not 0 <= code < trim_core.taps:
+        raise ValueError(f"target {target:.4f} V lies outside {low:.4f} to {high:.4f} V")
+    curve = trim_core.vref(code, temperatures, legs)
+    return code, float(trim_core.vref(code, REFERENCE_C, legs)[0]), measure.box_tempco(temperatures, curve)
+
+
+def curvature_factor(trim_core, legs, temperatures=TEMPERATURES):
+    """Factor c of c VT ln(T/T0) in what the branch adds to VR, from a fit of
+    a + b T + c VT ln(T/T0) to the change of VR with the branch."""
+    bare = replace(trim_core, branch=None)
+    added = trim_core.nodes(temperatures, legs)[3] - bare.nodes(temperatures, legs)[3]
+    ratio = kelvin(temperatures) / kelvin(REFERENCE_C)
+    basis = np.column_stack([np.ones_like(temperatures), temperatures, thermal_voltage(temperatures) * np.log(ratio)])
+    return float(np.linalg.lstsq(basis, added, rcond=None)[0][2])
+
+
+# OFFSET BUDGET
+
+@dataclass
+class Offset:
+    """A sigma of VREF from one device group, and the share of it that is flat in
+    temperature. A trim at 27 C removes the PTAT share and turns the flat share
+    into a slope of share sigma / T0."""
+    name: str
+    sigma_v: float
+    flat_share: float
+
+    def tempco_ppm(self, vref):
+        return self.flat_share * self.sigma_v / kelvin(REFERENCE_C) / vref * 1e6
+
+
+def flat_share(gm_over_id_ratio, temperature_ratio):
+    """Flat share of an error that grows as VT gm/ID, against PTAT. gm_over_id_ratio
+    is VT gm/ID at the hot end over its value at 27 C, temperature_ratio T/T0."""
+    return 1.0 - (gm_over_id_ratio - 1.0) / (temperature_ratio - 1.0)
+
+
+def trimmed_tempco_sigma(offsets, vref):
+    return float(np.sqrt(sum(offset.tempco_ppm(vref) ** 2 for offset in offsets)))

@@ -16,6 +16,8 @@ RAMP_START = 0.010                # VDD level that starts the ramp, V
 SUPPLY_SPAN = (1.62, 1.98)        # V
 DROPOUT_SHIFTS = (1e-3, 5e-3)     # VREF moves that define dropout, V
 PD_LEVEL_BAND = 1e-4              # of VDD, PD still at its old level
+SWEEP_AGREEMENT = 1e-3            # DC sweep against the woken transient, V
+SWEEP_START_BAND = 20e-6          # the two sweeps at their shared start, reltol 1e-5 of VREF, V
 
 
 class BenchError(Exception):
@@ -184,6 +186,47 @@ def tempco():
     return figures
 
 
+def sweep_temperature(plot):
+    for name in ("temp-sweep", "v(temp-sweep)"):
+        if name in plot.data:
+            return plot.real(name)
+    raise BenchError(f"{plot.path}: no temperature sweep in the plot")
+
+
+def tempco_sweep():
+    """tempco_wake.raw (tran): vref. tempco_up.raw and tempco_down.raw (dc temp):
+    temp-sweep, vref, d1_d2. The sweeps must pass within SWEEP_AGREEMENT of the woken
+    VREF at the corner's own temperature, which shows that the operating points found
+    the woken state. A VREF outside the vref_all window is measured, not refused, so
+    that a broken circuit fails the tempco row with a figure."""
+    wake = load("tempco_wake.raw")
+    woken = float(wake.real("vref")[-1])
+    if not np.isfinite(woken):
+        raise BenchError(f"{wake.path}: VREF after the wake is not a number")
+    plots = [load("tempco_up.raw"), load("tempco_down.raw")]
+    temperature, vref, difference = measure.merge_temperatures(
+        np.concatenate([sweep_temperature(plot) for plot in plots]),
+        np.concatenate([plot.real("vref") for plot in plots]),
+        np.concatenate([plot.real("d1_d2") for plot in plots]), tolerance=SWEEP_START_BAND)
+    if not np.all(np.isfinite(vref)):
+        raise BenchError("tempco sweeps: VREF is not a number at some temperature")
+    try:
+        celsius = float(os.environ["SIGNOFF_TEMP"])
+    except KeyError:
+        raise BenchError("SIGNOFF_TEMP is not set, so the woken point has no temperature") from None
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TEMP is '{os.environ['SIGNOFF_TEMP']}', not a temperature") from None
+    if not temperature[0] <= celsius <= temperature[-1]:
+        raise BenchError(f"tempco sweeps: they do not reach the corner's {celsius:g} C")
+    gap = float(np.interp(celsius, temperature, vref)) - woken
+    if abs(gap) > SWEEP_AGREEMENT:
+        raise BenchError(f"tempco sweeps: they lie {gap * 1e3:.2f} mV from the woken VREF at {celsius:g} C")
+    figures = [("tempco_ppm", measure.box_tempco(temperature, vref, TEMPERATURE_SPAN)),
+               ("sweep_minus_wake_uv", gap * 1e6)]
+    figures += [("d1_d2_mv", value * 1e3) for value in difference]
+    return figures
+
+
 def psrr():
     """psrr_op.raw: vref. psrr_ac.raw (ac): frequency, vref, vdd."""
     operating_vref("psrr_op.raw")
@@ -259,6 +302,7 @@ BENCHES = {
     "line": line,
     "dropout": dropout,
     "loop": loop,
+    "tempco_sweep": tempco_sweep,
 }
 
 

@@ -227,3 +227,108 @@ worked the cases by hand and with single kit devices in ngspice. The note was co
      - low
      - Corrected to W/L 97, with the note that the gm/ID figures there were taken at W/L 65.
      - none needed.
+
+Trimmed variant
+---------------
+
+The plan for armgap_trim was read by one reviewer who had only the specification, the plan and the project as it
+stood, and who worked the cases by hand and with single kit devices in ngspice. The plan was then fixed, and no limit
+was eased. The last case came from our own runs of the first netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Once the curvature is cancelled the core's zero-tempco level falls toward VG0, near 1.13 V, and every code of
+       the tap section lies under vref_typ, vref_all and the settling window. A pin that switches the branch moves the
+       slope by 345 uV/K, which no code takes back.
+     - high
+     - The core sits at its corrected level and bg_buffer is closed with a gain of 15/14 by bg_divider, a res_high_po
+       divider whose ratio alone sets the gain. The branch is always on and has no pin.
+     - vref_typ, vref_all, settle_pd and tempco of signoff/armgap_trim.toml at every corner.
+   * - With the middle code at the uncorrected level of 1.236 V, the top code of an 8 % tap section reaches 1.256 V at
+       tt, over the 1.25 V maximum.
+     - high
+     - The target is 1.2210 V, and both end codes are judged. Codes 0 and 127 give 1.192 and 1.253 V at tt.
+     - vref_all_codes at codes 0 and 127 at tt, ss_cold and ff_hot_low, and ``make trim-codes`` at every corner.
+   * - A bisection and 34-temperature sweeps for five corners and 30 samples, with the code cases, take CI past
+       30 minutes.
+     - high
+     - The trim bench computes the code from the two end codes and confirms it with one run. The samples sweep 12
+       temperatures, the code cases run at three corners, and the full sets are ``make trim-codes``. The sweeps are
+       DC operating points held to a transient wake, and the variant's transient decks use KLU.
+     - the CPU table of doc/trim.md, from the CI log of a clean clone.
+   * - 64 steps of 0.651 mV give only ±20.8 mV, against 22.5 mV that a part at the spread limit needs.
+     - medium
+     - 128 codes of 0.482 mV at the output, ±28.8 mV at the core at every corner (model).
+     - the trim bench at every corner and sample, which prints the code and fails when the target lies outside the
+       range, and trim_error.
+   * - The threshold errors of the mirror mains are 61 % flat in temperature, so mismatch leaves about 9 ppm/C per
+       sigma after a trim at 27 C, where the plan had counted only the sense pair and the buffer.
+     - medium
+     - The model's offset budget counts the mirror's flat share and states 8.7 ppm/C per sigma. 5 ppm/C is the aim at
+       each corner without mismatch.
+     - the trim bench on 30 samples at tt, against the model's figure (doc/trim.md).
+   * - The tree of 254 transmission gates made the wake run 156 s at tt, five times armgap's.
+     - high
+     - A pfet alone for each branch, since the taps sit near 1.1 V, and KLU in the transient decks.
+     - the CPU table of doc/trim.md.
+
+armgap_trim as built
+--------------------
+
+The circuit as built was then read by a reviewer who had no part in the design and who had only the specification,
+doc/ and the netlists. The reviewer worked the cases with single blocks in ngspice, with the core current taken from
+a fit of bg_core_trim under an ideal loop, and did not run the whole macro. Each case below was then checked on the
+whole circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ff_cold_highr the copy on NB at the lower core current of armgap_trim beats the pull-up of bg_startup by only
+       17 %, so the kick lets go at about 87 % of the full current, against 73 % in armgap.
+     - medium
+     - No change, because bg_startup is shared with armgap. The whole circuit starts and settles at every corner,
+       12.6 us after PD release and 16.5 us from the supply ramp at ff_cold_highr.
+     - startup, settle_pd and settle_ramp of signoff/armgap_trim.toml at every corner.
+   * - The p+ to n-well junctions of the tree switches put 3.5 to 4.5 mV/V of the supply onto VREF at 10 kHz, and
+       bg_curv adds about 4.7 mV/V at DC at ss_cold, so rejection at 10 kHz has little margin there and the stretch
+       row psrr_dc can't be met at ss_cold.
+     - medium
+     - Wells on VR were tried and lost 5.5 dB at tt through the gate-to-body capacitance of the off switches
+       (doc/failures.md), so the wells stay on VDD. Rejection at 10 kHz is 43.0 dB at ss_cold, and psrr_dc stays in
+       signoff/pending.
+     - psrr_10k at every corner, and the stretch row psrr_dc.
+   * - bg_curv settles 1.9 to 3 us after PG, because DP charges at I1/16 and DX then discharges about 1.4 pF of
+       mirror gates, so VREF sits up to 6 % high for 2 to 3 us on each wake.
+     - low
+     - No change. The wake bench gives peaks of 3.0 % at tt, 5.8 % at ss_cold and 14.4 % at ff_cold_highr, and
+       settling within 12.6 us, and the aim of 5 % stays in signoff/pending with these figures. Shorter mirror
+       devices would cost rejection at ss_cold.
+     - settle_pd at every corner, and the wake peaks that signoff/pending lists.
+   * - A trim of the PTAT term turns a flat offset into slope, so a sense-pair offset of 3 sigma takes the trimmed
+       tempco at tt from 4.7 to 17 to 24 ppm/C, and no row judges the tempco under mismatch.
+     - low
+     - tempco_trimmed_samples holds each of 30 trimmed samples to the specification's 60 ppm/C, and doc/trim.md
+       compares their spread with the model's 8.7 ppm/C per sigma.
+     - tempco_trimmed_samples and trim_error_samples.
+   * - Code 127 reaches 1.2665 V at ff_hot_low and 125 C, 3.5 mV under the 1.27 V limit, because the zero-tempco
+       code sits about 6 codes under the middle code and the step grows to 0.64 mV at 125 C.
+     - low
+     - No change. One segment of R4 moves the codes by about 18, too coarse to centre them. The end codes are judged
+       at their corner temperatures, 125 C included.
+     - vref_all_codes at tt, ss_cold and ff_hot_low, and ``make trim-codes`` at every corner.
+   * - doc/ held nothing on armgap_trim, and the comments of the tree switch (11 to 14 kohm, measured 18 to 34 kohm
+       at ss_cold) and of MN2 (0.25 uA, measured 0.38 to 0.52 uA) were stale.
+     - low
+     - doc/trim.md, the datasheet's draft and the model's section were written, and the comments corrected.
+     - none needed.

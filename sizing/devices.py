@@ -58,6 +58,7 @@ LEG3_CASCODE_WIDTH = 518.88  # um, leg 3 cascode at L 8, W/L 65
 CASCODE_BIAS_WIDTH = 40.0  # um, XMPB at L 8
 FINGER_LIMIT = 100.0  # um, a gm/ID-sized instance wider than this gets a note to split it
 LEG_ASYMMETRY = 1.03  # leg 2 and MNb over leg 1 and MNa, returns the pnp base-current difference
+TRIM_SEGMENT_LENGTH = 22.35  # um, the unit segment that bg_core draws, shared by bg_core_trim and bg_trim
 
 UNIT = BRANCH_CURRENT / 4  # 1 uA
 SWITCH = "power-down switch, off in operation, long enough to keep leakage in the pA range"
@@ -155,4 +156,42 @@ DEVICES = [
     Pnp("bg_core.XQ3", "unit pnp under R4"),
     CoreResistor("bg_core.XR3", "R3", "I = VT ln 8 / R3 at 27 C"),
     CoreResistor("bg_core.XR4", "R4", "R4/R3 from the tempco bench, ideal-core ratio printed below"),
+
+    # BG_CORE_TRIM
+    Pnp("bg_core_trim.XQ1", "unit pnp at VA"),
+    Pnp("bg_core_trim.XQ2", "area ratio 8, one instance a unit", count=AREA_RATIO),
+    Pnp("bg_core_trim.XQ3", "unit pnp under R4"),
+    Fixed("bg_core_trim.XR3", "res_high_po", SEGMENT_WIDTH, TRIM_SEGMENT_LENGTH,
+          "six segments, 3.3 uA, so every leg gives back a sixth", count=6),
+    Fixed("bg_core_trim.XR4T", "res_high_po", SEGMENT_WIDTH, TRIM_SEGMENT_LENGTH,
+          "top section, spanned by the tap string, 0.45 mV a code at the core", count=7),
+    Fixed("bg_core_trim.XR4B", "res_high_po", SEGMENT_WIDTH, TRIM_SEGMENT_LENGTH,
+          "rest of R4, puts the zero-tempco tap at the middle code", count=54),
+
+    # BG_CURV
+    Fixed("bg_curv.XMPP", "pfet_01v8_lvt", MAIN_WIDTH / 16, 8.0, "PTAT copy, I1/16, density of the leg mains"),
+    Fixed("bg_curv.XMNP", "nfet_01v8_lvt", 8.0, 4.0, "diode on QP, weak inversion at 0.2 uA"),
+    Fixed("bg_curv.XMN1", "nfet_01v8_lvt", 8.0, 4.0, "follower to RX, matched to MNp"),
+    Fixed("bg_curv.XMP1", "pfet_01v8_lvt", 16.0, 8.0, "mirror master, W/L 2 keeps MN1 saturated at ss_cold"),
+    Fixed("bg_curv.XMP2", "pfet_01v8_lvt", 16.0, 8.0, "four copies of XMP1 into QC", count=4),
+    Fixed("bg_curv.XMNC", "nfet_01v8_lvt", 64.0, 4.0, "diode on QC, weak inversion at 3.2 uA"),
+    Fixed("bg_curv.XMN2", "nfet_01v8_lvt", 8.0, 4.0, "follower to RC, sinks the branch current from VRT"),
+    Fixed("bg_curv.XMDP", "nfet_01v8", 1.0, 1.0, SWITCH),
+    Fixed("bg_curv.XMDC", "nfet_01v8", 1.0, 1.0, SWITCH),
+    Fixed("bg_curv.XRX", "res_high_po", 0.35, 900.0, "0.84 Mohm, 0.8 uA of CTAT current at 27 C"),
+    Fixed("bg_curv.XRC", "res_high_po", 1.0, 200.0, "65 kohm, sets the factor of the VT ln(T/T0) term"),
+    Pnp("bg_curv.XQP", "unit pnp at the PTAT copy and the branch current"),
+    Pnp("bg_curv.XQC", "unit pnp at the CTAT current, matched to XQP"),
+
+    # BG_TRIM
+    Fixed("bg_trim.XRS", "res_high_po", SEGMENT_WIDTH, TRIM_SEGMENT_LENGTH,
+          "tap string, the unit segment of bg_core_trim, 0.19 uA beside the top section", count=128),
+    Fixed("bg_trim.XS", "pfet_01v8", 1.0, 0.15, "tree switch, carries no DC current, n-well on VDD",
+          count=254),
+    Fixed("bg_trim.XIP", "pfet_01v8", 1.0, 1.0, "complement inverter, L 1 for leakage", count=7),
+    Fixed("bg_trim.XIN", "nfet_01v8", 1.0, 1.0, "complement inverter, L 1 for leakage", count=7),
+
+    # BG_DIVIDER
+    Fixed("bg_divider.XRT", "res_high_po", 0.35, 215.0, "upper arm, one unit of 200 kohm, gain 15/14"),
+    Fixed("bg_divider.XRB", "res_high_po", 0.35, 215.0, "lower arm, fourteen units, 3 Mohm in all", count=14),
 ]

@@ -292,6 +292,196 @@ def test_tempco_short_sweep_fails(tmp_path, post):
     assert result.returncode != 0 and "not the full -40 to 125 C" in result.stderr
 
 
+# TEMPCO SWEEPS FROM A WOKEN STATE
+
+UP = np.arange(25.0, 125.1, 5.0)
+DOWN = np.arange(25.0, -40.1, -5.0)
+
+
+def arch(temperature):
+    return 1.22 - 2e-7 * (np.asarray(temperature) - 45.0) ** 2
+
+
+def write_sweeps(folder, curve=arch, woken=None, celsius=27.0, up=UP, down=DOWN, swap=False):
+    woken = float(curve(celsius)) if woken is None else woken
+    time = np.linspace(0, 30e-6, 301)
+    overshoot = 0.02 * np.exp(-((time - 10e-6) / 1e-6) ** 2)
+    write_raw(folder / "tempco_wake.raw", {"time": ("time", time),
+                                           "vref": ("voltage", woken * np.minimum(time / 5e-6, 1.0) + overshoot)})
+    names = ["tempco_down.raw", "tempco_up.raw"] if swap else ["tempco_up.raw", "tempco_down.raw"]
+    for name, temperature in zip(names, (up, down)):
+        write_raw(folder / name, {"temp-sweep": ("temp-sweep", temperature),
+                                  "vref": ("voltage", curve(temperature)),
+                                  "d1_d2": ("voltage", 1e-4 * temperature)},
+                  plotname="DC transfer characteristic")
+
+
+@pytest.fixture
+def corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    return monkeypatch
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_tempco_sweep_parabola(tmp_path, post, corner, swap):
+    # Peak at 45 C, lowest at -40 C. The chord from 25 to 30 C lies 6 a below the curve at 27 C.
+    write_sweeps(tmp_path, swap=swap)
+    result = post("tempco_sweep", tmp_path)
+    assert result.returncode == 0, result.stderr
+    parsed = figures(result.stdout)
+    assert parsed[0] == ("tempco_ppm", pytest.approx(2e-7 * 85 ** 2 / (1.2195175 * 165.0) * 1e6, rel=1e-5))
+    assert parsed[1] == ("sweep_minus_wake_uv", pytest.approx(-1.2, abs=1e-4))
+    assert parsed[2:] == [("d1_d2_mv", pytest.approx(0.1 * value)) for value in np.arange(-40.0, 125.1, 5.0)]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_tempco_sweep_unequal_sides(tmp_path, post, corner, swap, sign):
+    # The slope below 25 C is twice the one above, so one extreme lies in each sweep.
+    def bent(temperature):
+        delta = np.asarray(temperature) - 25.0
+        return 1.2 + sign * np.where(delta > 0, 1e-5, 2e-5) * delta
+
+    corner.setenv("SIGNOFF_TEMP", "-40")
+    write_sweeps(tmp_path, bent, woken=float(bent(-40.0)) + 0.4e-3, swap=swap)
+    result = post("tempco_sweep", tmp_path)
+    assert result.returncode == 0, result.stderr
+    parsed = figures(result.stdout)
+    assert parsed[0] == ("tempco_ppm", pytest.approx(2.3e-3 / ((1.2 + sign * 1.4e-3 / 34) * 165.0) * 1e6,
+                                                     rel=1e-5))
+    assert parsed[1] == ("sweep_minus_wake_uv", pytest.approx(-400.0, abs=1e-3))
+
+
+@pytest.mark.parametrize("celsius", ["-40", "125"])
+@pytest.mark.parametrize("offset", [0.99e-3, -0.99e-3])
+def test_tempco_sweep_agreement_edge_passes(tmp_path, post, corner, celsius, offset):
+    corner.setenv("SIGNOFF_TEMP", celsius)
+    write_sweeps(tmp_path, woken=float(arch(float(celsius))) + offset, celsius=float(celsius))
+    result = post("tempco_sweep", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)[1] == ("sweep_minus_wake_uv", pytest.approx(-offset * 1e6, abs=1e-3))
+
+
+@pytest.mark.parametrize("celsius", ["-40", "27", "125"])
+@pytest.mark.parametrize("offset", [1.01e-3, -1.01e-3, 2e-3, -2e-3])
+def test_tempco_sweep_woken_off_fails(tmp_path, post, corner, celsius, offset):
+    corner.setenv("SIGNOFF_TEMP", celsius)
+    write_sweeps(tmp_path, woken=float(arch(float(celsius))) + offset, celsius=float(celsius))
+    result = post("tempco_sweep", tmp_path)
+    assert result.returncode == 1 and "from the woken VREF" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("celsius, up, down, message", [
+    ("27", UP[UP <= 100.0], DOWN, "not the full -40 to 125 C"),
+    ("125", UP[UP <= 100.0], DOWN, "do not reach the corner's 125 C"),
+    ("-40", UP, DOWN[DOWN >= -20.0], "do not reach the corner's -40 C"),
+])
+def test_tempco_sweep_short_fails(tmp_path, post, corner, celsius, up, down, message):
+    corner.setenv("SIGNOFF_TEMP", celsius)
+    write_sweeps(tmp_path, woken=1.22, up=up, down=down)
+    result = post("tempco_sweep", tmp_path)
+    assert result.returncode == 1 and message in result.stderr
+
+
+@pytest.mark.parametrize("at, level", [(125.0, 1.1495), (-40.0, 1.2705)])
+def test_tempco_sweep_outside_window_is_measured(tmp_path, post, corner, at, level):
+    write_sweeps(tmp_path, lambda temperature: np.where(np.asarray(temperature) == at, level, 1.22))
+    result = post("tempco_sweep", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = dict(figures(result.stdout))
+    spread = abs(level - 1.22)
+    mean = (1.22 * 33 + level) / 34
+    assert values["tempco_ppm"] == pytest.approx(spread / mean / 165 * 1e6, rel=1e-5)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_tempco_sweep_not_a_number_fails(tmp_path, post, corner, value):
+    write_sweeps(tmp_path, lambda temperature: np.where(np.asarray(temperature) == 60.0, value, 1.22))
+    result = post("tempco_sweep", tmp_path)
+    assert result.returncode == 1 and "NaN or infinite" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_tempco_sweep_start_points_close_pass(tmp_path, post, corner, swap):
+    write_sweeps(tmp_path, swap=swap)
+    name = "tempco_up.raw" if swap else "tempco_down.raw"
+    write_raw(tmp_path / name, {"temp-sweep": ("temp-sweep", DOWN), "vref": ("voltage", arch(DOWN) + 15e-6),
+                                "d1_d2": ("voltage", 1e-4 * DOWN)})
+    assert post("tempco_sweep", tmp_path).returncode == 0
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_tempco_sweep_start_points_disagree_fails(tmp_path, post, corner, swap):
+    write_sweeps(tmp_path, swap=swap)
+    name = "tempco_up.raw" if swap else "tempco_down.raw"
+    write_raw(tmp_path / name, {"temp-sweep": ("temp-sweep", DOWN), "vref": ("voltage", arch(DOWN) + 25e-6),
+                                "d1_d2": ("voltage", 1e-4 * DOWN)})
+    result = post("tempco_sweep", tmp_path)
+    assert result.returncode == 1 and "25 C appears twice" in result.stderr
+
+
+def test_tempco_sweep_without_corner_fails(tmp_path, post, corner):
+    write_sweeps(tmp_path)
+    corner.delenv("SIGNOFF_TEMP")
+    result = post("tempco_sweep", tmp_path)
+    assert result.returncode == 1 and "SIGNOFF_TEMP is not set" in result.stderr
+
+
+@pytest.mark.parametrize("celsius", ["", "hot"])
+def test_tempco_sweep_garbled_corner_fails(tmp_path, post, corner, celsius):
+    write_sweeps(tmp_path)
+    corner.setenv("SIGNOFF_TEMP", celsius)
+    result = post("tempco_sweep", tmp_path)
+    assert result.returncode == 1 and result.stderr.startswith("armgap.post tempco_sweep: ")
+
+
+@pytest.mark.parametrize("name", ["tempco_wake.raw", "tempco_up.raw", "tempco_down.raw"])
+def test_tempco_sweep_missing_file_fails(tmp_path, post, corner, name):
+    write_sweeps(tmp_path)
+    (tmp_path / name).unlink()
+    result = post("tempco_sweep", tmp_path)
+    assert result.returncode == 1 and f"{name} is missing" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("name", ["tempco_wake.raw", "tempco_up.raw", "tempco_down.raw"])
+def test_tempco_sweep_truncated_file_fails(tmp_path, post, corner, name):
+    write_sweeps(tmp_path)
+    content = (tmp_path / name).read_bytes()
+    (tmp_path / name).write_bytes(content[:-100])
+    result = post("tempco_sweep", tmp_path)
+    assert result.returncode == 1 and "truncated" in result.stderr
+
+
+@pytest.mark.parametrize("scale, kind", [("temp", "temp-sweep"), ("time", "time")])
+def test_tempco_sweep_without_temperature_scale_fails(tmp_path, post, corner, scale, kind):
+    write_sweeps(tmp_path)
+    write_raw(tmp_path / "tempco_down.raw", {scale: (kind, DOWN), "vref": ("voltage", arch(DOWN)),
+                                             "d1_d2": ("voltage", 1e-4 * DOWN)})
+    result = post("tempco_sweep", tmp_path)
+    assert result.returncode == 1 and "no temperature sweep" in result.stderr
+
+
+def test_tempco_sweep_from_ngspice(tmp_path, ngspice, post, corner):
+    # VREF is 1.2 V (1 + 1e-5 d + 2e-7 d^2) with d = T - 27 C, as in tempco_resistor.cir
+    ngspice("tempco_sweep_resistor.cir", tmp_path)
+    result = post("tempco_sweep", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    temperature = np.arange(-40.0, 126.0, 5.0)
+    d = temperature - 27.0
+    vref = 1.2 * (1 + 1e-5 * d + 2e-7 * d ** 2)
+    tempco = (1.20348096 - 1.19985096) / (vref.mean() * 165.0) * 1e6
+    difference = (vref - (1 + 1e-3 * d)) * 1e3
+
+    parsed = figures(result.stdout)
+    assert parsed[0] == ("tempco_ppm", pytest.approx(tempco, rel=1e-4))
+    assert parsed[1] == ("sweep_minus_wake_uv", pytest.approx(1.2 * 2e-7 * 2 * 3 * 1e6, abs=1e-3))
+    assert parsed[2:] == [("d1_d2_mv", pytest.approx(value, abs=1e-3)) for value in difference]
+
+
 # PSRR
 
 def write_psrr(folder, operating_vref):

@@ -1,0 +1,37 @@
+.subckt bg_curv VM VSS PG VRT PDI
+
+* PTAT UNIT
+XMPP DP PG VM VM sky130_fd_pr__pfet_01v8_lvt w=48.65 l=8 ad=14.11 as=14.11 pd=97.88 ps=97.88 $ I1/16, density of the leg mains
+XMNP DP DP EP EP sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion at 0.2 uA, body on source
+XQP VSS VSS EP sky130_fd_pr__pnp_05v5_W3p40L3p40 $ carries I1/16 and the branch current
+
+* CTAT CURRENT
+XMN1 DX DP SX SX sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to MNp, puts SX near EP
+XRX SX VSS VSS sky130_fd_pr__res_high_po w=0.35 l=900 $ 0.84 Mohm, VbeP / RX is 0.8 uA at 27 C
+XMP1 DX DX VM VM sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W/L 2 keeps DX 0.25 V above SX at ss_cold
+
+* CTAT UNIT
+* Four copies put QC at about 16 times the density of QP, so the offsets of the followers stay
+* small beside VbeC - VbeP, and MN2 still conducts at 125 C.
+XMP2A DC DX VM VM sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ equal to XMP1
+XMP2B DC DX VM VM sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMP2C DC DX VM VM sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMP2D DC DX VM VM sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMNC DC DC EC EC sky130_fd_pr__nfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ weak inversion at 3.2 uA, body on source
+XQC VSS VSS EC sky130_fd_pr__pnp_05v5_W3p40L3p40 $ matched to XQP
+
+* BRANCH CURRENT
+XMN2 VRT DC X X sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near the density of MNc at 0.4 to 0.5 uA, so X sits near EC
+XRC X EP VSS sky130_fd_pr__res_high_po w=1 l=200 $ 65 kohm, sets the factor of the VT ln(T/T0) term at VR
+
+* POWER-DOWN
+XMDP DP PDI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ MNp, MN1 off
+XMDC DC PDI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ MNc, MN2 off
+
+* WIRE LOADS
+Cwire_dp DP VSS 10f
+Cwire_dc DC VSS 10f
+Cwire_ep EP VSS 10f
+Cwire_x X VSS 5f
+
+.ends bg_curv

@@ -212,3 +212,35 @@ RZ of bg_amp is 32 segments of w 1 and l 50, and RF five. Each segment brings it
 ## Macro drops found no landing
 
 The first run of layout/armgap.py stopped with no room to drop a port of bg_sense and then of bg_core. The script looked for the port's shape as the first met2 polygon under the label, which was a via pad, and it asked for the whole 0.42 um via pad to fit inside a 0.4 um bus. On bg_core the ports are single 0.7 um wires, narrower than the span it searched. It now merges each block's metal before it looks, asks only for the cut and its enclosure to land on the port's shape, and tries every place along the shape from the label outwards.
+
+## Transmission gates in the tap tree
+
+bg_trim was first written as a tree of 254 transmission gates. The wake bench of armgap_trim took 156 s at tt on the schematics, against about 30 s for armgap, and a 30 us piece of it took 40 s. The 254 nfets alone cost 13 s of those 40, and the taps sit near 1.1 V, where an nfet with its gate at VDD conducts little beside the pfet. The fix is a pfet alone for each branch of the tree (27 s), and KLU in every transient deck of the variant, which halved the time of a step again (13.5 s). At that rate the 30 samples of the spread row and the trim search fit in the CI budget.
+
+## False operating point after a transient
+
+The first tempco deck of armgap_trim ran the transient first and the DC sweeps after it. The operating point at the start of each sweep then landed on a state at 1.41 V, and a later deck with two sweeps from the same 25 C start found states 2 mV apart. A fresh operating point, before any transient, found the woken state at every corner, within 0.6 uV of the transient at tt. The sweeps now run first, and the post holds them to a transient wake at the corner's own temperature, within 1 mV.
+
+## Power-down held in the DC sweep
+
+The PD source of the first sweep deck was a PWL that starts at VDD, and an operating point takes its value at time 0, so the whole sweep ran in power-down and read nanovolts. The source now has a dc value of 0 V beside the PWL.
+
+## Steps between operating points
+
+With the default reltol of 1e-3 the sweep at code 64 had steps of up to 0.3 mV between neighbouring temperatures, against about 1 mV of trimmed curvature. The sweeps run with reltol 1e-5.
+
+## Curvature branch under-corrected
+
+The first bg_curv (I1/32 into QP, RX of 3 Mohm, three copies of 0.22 uA into QC and RC of 18 kohm) was sized by the model with ideal followers, which gave 1.3 ppm/C at tt. On transistors the best code gave 11.6 ppm/C at tt, with a residual of 2.35 mV peak to peak of the uncorrected shape. The source of MN1 moved from 4 mV below EP at -40 C to 46 mV above it at 125 C, and X lay 1.7 to 3.4 mV above EC, because each follower pair carried currents of opposite tempco. RC of 8, 10 and 13 kohm changed the result by less than 1 ppm/C. With QC at about three times the density of QP, the offsets of the followers took a large share of VbeC - VbeP. The fix is QC at about 16 times the density of QP (I1/16 into QP, RX of 0.84 Mohm, four copies into QC) and RC of 65 kohm, which gave 3.4 ppm/C at tt. The model now carries the weak-inversion law of the followers. Variants with 0.4 uA into QP and 0.37 uA of CTAT current stayed under-corrected (7.6 to 10.1 ppm/C), and 0.73 uA of CTAT current with six copies and RC of 20 kohm over-corrected (5.1 ppm/C).
+
+## MN1 in triode at ss_cold
+
+With XMP1 and the copies at W/L 0.5, the diode on DX needed 0.88 V at ss_cold and 0.8 uA, and DX sat 24 mV above SX at -40 C. MN1 left saturation, VREF rose 2.6 mV at the cold end, and the trimmed tempco at ss_cold was 17.0 ppm/C. The same corner gave 25.6 dB of rejection at 10 kHz. The fix is W/L 2 for XMP1 and its copies, which leaves DX about 0.25 V above SX. The trimmed tempco at ss_cold became 7.0 ppm/C and the rejection 43.0 dB.
+
+## Bench wiring of the core loop
+
+The first loop_core deck of the variant passed VREF to INN, as armgap's does, and left the divider open, so VREF sat at the tap voltage of 1.12 V and the post refused the operating point. The deck now joins FB to INN.
+
+## Tree wells on VR
+
+To keep the supply's ripple out of the taps, the n-wells of the 254 switches were moved from VDD to VR, above every tap. Rejection at 10 kHz fell from 52.2 to 46.7 dB at tt and from 43.0 to 41.8 dB at ss_cold, and the trimmed tempco at ss_cold rose from 5.9 to 8.1 ppm/C. Half the switches are off with their gates on a complement at VDD, and their gate-to-body capacitance, about 0.16 pF in all, then couples the supply into VR, whose impedance is about 170 kohm. The wells went back to VDD.

@@ -132,3 +132,54 @@ I1 scales with 1/R3 alone. A step s of R3 gives dI1/I1 = -s/(1 + s) and dVR = -b
 | R3 at 100 ppm/C above R4, at 125 C | -7.04 mV, I1 -0.97 % | -11.79 mV, I1 -1.62 % | corner | corner | -11.74 mV, I1 -1.62 % |
 
 The leg term is the largest. Leg 2 is drawn 3 % wider than leg 1 on purpose (doc/core.md, Weak current asymmetry), which lowers I1 by the factor a and takes ln a from the logarithm. Leg 3 runs between 0.37 % below leg 1 (ff_hot) and 0.07 % above it (ss_cold). The base term is small, because the betas of Q1 and of a Q2 unit differ by only 0.4 % (ff_hot) to 7.5 % (ss_cold) at these currents. The offset of the sense pair is a few microvolts at every corner, so its equal current densities hold. With R4/R3 drawn at 10, the effective ratio is 9.65 to 9.71, close to the 9.60 that the ideal-core sizing in sizing/size.py asks for, so these terms account for the difference that doc/core.md left open. A common drift of R3 and R4 costs only the Vbe3 term, a quarter of a millivolt for 1 %. `make derivation` prints this table and the equations.
+
+## Trimmed variant
+
+armgap/model.py also models armgap_trim, in the classes Branch and TrimCore and the trim functions below them. The core keeps its stable point, with R3 of six segments, so I1 is 3.23 uA at tt. Leg 3 drives b·I1 into VR. The top section of R4 (Rt, seven segments) and the tap string (Rs, 128 segments of the same unit) share it between VR and VRT, and the branch current Ic leaves the rest of R4 (Rb, 54 segments) at VRT through MN2.
+
+```
+VbeP = Vbe(p I1 + Ic)
+IX   = (VbeP + n VT ln((p I1 / Wp) / (IX / W1))) / RX
+VbeC = Vbe(c IX)
+Ic   = (VbeC + n VT ln((c IX / Wc) / (Ic / W2)) - VbeP) / RC
+
+VRT     = Vbe(b I1 - Ic) + (b I1 - Ic) Rb
+VR      = VRT + b I1 (Rt || Rs)
+tap(k)  = VRT + (k / 128) (VR - VRT)
+VREF(k) = G (tap(k) + Vbuffer),  G = 15/14
+```
+
+QP carries p·I1 = I1/16 and Ic, QC carries c = 4 copies of the CTAT current IX that MN1 sets across RX. Ic takes the difference of a Vbe at a PTAT-like current and one at a CTAT current, so it holds a term in VT ln(T/T0) whose sign cancels the curvature of Vbe3. Each follower pair (MNp with MN1, MNc with MN2) is in weak inversion, and its two sources differ by n·VT·ln of the ratio of their current densities. We take n = 1.3 for the lvt nfet. The first sizing took the followers as ideal, and the transistors then showed that these offsets carry as much temperature dependence as VbeC - VbeP itself (doc/failures.md, Curvature branch under-corrected).
+
+`make trim-design` prints the design figures from the pnp and R3 that the model bench of armgap fits at each corner, with the resistors of bg_curv scaled by their squares and the sizes read from the netlists. The table below is its output on the fits of the `make crossings` run of revision 4084ebc, whose blocks of armgap are unchanged here. The factor is c of c·VT·ln(T/T0) in what the branch adds to VR, from a least-squares fit of a + b·T + c·VT·ln(T/T0). The alternative has no branch and R4 at 320 ppm/C above R3, as a share of R4 in a second resistor type would give, and is reported, not built, because the kit's corners do not vary the temperature coefficients of the resistors.
+
+| Figure | tt | ss_cold | ff_hot | ff_hot_low | ff_cold_highr |
+|---|---|---|---|---|---|
+| I1 at 27 C | 3.233 uA | 2.851 uA | 3.776 uA | 3.776 uA | 2.830 uA |
+| Ic at 27 C | 0.449 uA | 0.396 uA | 0.523 uA | 0.523 uA | 0.393 uA |
+| Factor of VT ln(T/T0) at VR | 4.40 | 4.39 | 4.40 | 4.40 | 4.39 |
+| Best tap | 48.6 | 47.5 | 47.3 | 47.3 | 50.1 |
+| Core level at the best tap | 1.1316 V | 1.1329 V | 1.1301 V | 1.1301 V | 1.1317 V |
+| Output at the best tap | 1.2124 V | 1.2139 V | 1.2108 V | 1.2108 V | 1.2125 V |
+| Tempco at the best tap | 0.64 ppm/C | 0.73 ppm/C | 0.52 ppm/C | 0.52 ppm/C | 0.87 ppm/C |
+| Step at the output | 0.482 mV | 0.483 mV | 0.482 mV | 0.482 mV | 0.482 mV |
+| Range at the core | ±28.8 mV | ±28.8 mV | ±28.8 mV | ±28.8 mV | ±28.8 mV |
+| Alternative, core level | 1.1826 V | 1.1838 V | 1.1812 V | 1.1812 V | 1.1826 V |
+| Alternative, tempco | 4.26 ppm/C | 4.35 ppm/C | 4.09 ppm/C | 4.09 ppm/C | 4.50 ppm/C |
+
+The factor is 4.4, not the XTI - 1 = 4 of a PTAT bias, because Q3's current rises only about 25 % from 27 to 125 C through res_high_po. The model puts the best tap near code 48 and the output there at 1.211 to 1.214 V, with under 1 ppm/C left. The transistors put it near code 59 and 1.221 V, with 2.9 to 4.8 ppm/C left at the best code of each corner (doc/trim.md). The model's level lies 8.6 mV below, and trimmed to the transistors' target of 1.2210 V it gives 19 to 28 ppm/C, so the target is set from the transistors. We take the difference to come from the fixed n of the followers and their other terms (body on source, DIBL), which a bench at each corner must fit. That bench, and the model row of signoff/armgap_trim.toml, come with the drawn blocks, and the row stands in signoff/pending until then.
+
+The range at the core is ±28.8 mV at every corner, above the 24 mV that a part at the spread limit (1.5 % at 3 sigma) needs with half the corner spread, and the step of 0.48 mV costs at most 0.24 mV, well under 1 ppm/C, after the trim.
+
+### Offset budget of the trim
+
+A trim at 27 C moves the PTAT term, so it removes an error that grows as PTAT (the saturation current of the pnps, the ratio of R4 to R3) together with its tempco. A flat error e is removed at 27 C only, and leaves a slope of e/T0, which is e/(T0·VREF) of tempco. The threshold error of a mirror main moves its leg by gm/ID·ΔVth, and VT·gm/ID of a main at its own current rises only 12 % from 27 to 125 C (gm/ID 17.85 to 15.13, from the one-device run of the design review), against 33 % for PTAT, so 62 % of the mirror's error is flat. The offsets of the sense pair and of the buffer are flat. The sigma of each group is that of `make spread-groups` (doc/core.md), scaled by the square root of the gate area to the present sizes.
+
+| Group | sigma of VREF in armgap | Flat share | Trimmed tempco per sigma |
+|---|---|---|---|
+| Mirror legs | 3.43 mV | 62 % | 5.8 ppm/C |
+| Sense pair | 2.23 mV | 100 % | 6.1 ppm/C |
+| Buffer | 0.83 mV | 100 % | 2.3 ppm/C |
+| Root sum of squares | | | 8.7 ppm/C |
+
+The model therefore expects the 30 samples of the trim bench at tt to show a spread of about 8.7 ppm/C per sigma in their trimmed tempco, on top of the few ppm/C that the curvature leaves. doc/trim.md gives what they show.

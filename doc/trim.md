@@ -1,0 +1,56 @@
+# armgap_trim
+
+armgap_trim is the trimmed, curvature-corrected variant of armgap. A 7-bit code on static pins picks one of 128 taps of a resistor string that spans the top section of R4, and the tap feeds bg_buffer, which gains it by 15/14 to VREF. A branch, bg_curv, takes a current shaped like VT ln(T/T0) out of R4 at the top of its lower section and cancels most of the curvature of Vbe3. The code is computed once at 27 C, and the trimmed output then holds a few ppm/C at each corner, where armgap holds 22 to 28.
+
+The variant reuses bg_mirror, bg_sense, bg_amp, bg_startup, bg_buffer and bg_pdctl unchanged, with their layouts, and adds four blocks. Its new blocks are simulated as schematics with junction areas and estimated wire loads, and are not drawn yet.
+
+```
+ leg 3 ──► VR ──┬── R4 top, 7 segments ───┬── R4 rest, 54 segments ── E3 ── Q3      bg_core_trim
+                └── tap string, 128 ──────┘ VRT
+                      │ 128 taps           ▲ Ic, shaped like VT ln(T/T0)
+                      │                   bg_curv: MN2 sinks (VbeC - VbeP)/RC
+                bg_trim: 7 levels of pfet switches ──► VT ──► bg_buffer INP
+                      ▲ TRIM[6:0], an inverter a bit for the complements
+                bg_buffer OUT ── VREF ── bg_divider, gain 15/14 ──► FB ──► INN
+```
+
+## Blocks
+
+| Block | Ports | Contents |
+|---|---|---|
+| bg_core_trim | VA VB VR VRT E3 VSS | bg_core with R3 of six segments and R4 split at VRT, from the core's generator and unit segment |
+| bg_trim | VDD VSS VR VRT TRIM0 to TRIM6 VT | 128 unit segments from VRT to VR, a binary tree of 254 pfet switches, seven inverters of L 1 |
+| bg_curv | VM VSS PG VRT PDI | QP at I1/16 and Ic, QC at four copies of VbeP/RX, the followers MNp, MN1, MNc and MN2, RX and RC |
+| bg_divider | VREF FB VSS | one upper and fourteen lower units of 200 kohm, and 1 pF of MIM across the upper arm |
+
+armgap_trim is `.subckt armgap_trim VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 VREF` in spice/armgap_trim.spice, and spice/armgap_trim_open.spice opens the core loop at PG and the buffer loop between FB and INN for the loop benches. TRIM0 is the least significant bit, and code k reaches tap k, counted from VRT.
+
+## Core and current budget
+
+Once the curvature is cancelled, the core's zero-tempco level falls toward VG0, and the taps sit near 1.12 to 1.15 V, under the output window, so the buffer closes through a fixed gain of 15/14. R3 has six segments in place of five, so I1 is 3.23 uA at tt and every leg of the mirror, the buffer's bias included, gives back a sixth of its current. That pays for bg_curv (about 4 uA, most of it the copies into QC) and the divider (0.4 uA), and the supply current at tt is 35.7 uA against 37.8 uA for armgap. armgap itself is unchanged.
+
+## Curvature branch
+
+QP carries I1/16 and the branch current Ic. MN1 copies VbeP onto RX, and four pfet copies of that CTAT current bias QC at about 16 times the density of QP. MN2 copies VbeC onto the far end of RC, whose near end is EP, and sinks Ic = (VbeC - VbeP)/RC from VRT. The difference of a Vbe at a rising current and one at a falling current carries a term in VT ln(T/T0), and its share that Ic takes out of the lower section of R4 cancels the curvature of Vbe3. The branch starts with the core, because every current in it is a copy of PG, has no stable state of its own, and is off in power-down, when PDI pulls DP and DC to VSS. It has no pin, because switching it would move the slope by about 345 uV/K, which no code takes back.
+
+The followers are in weak inversion, and each pair carries currents of opposite tempco, so their offsets carry about as much temperature dependence as VbeC - VbeP itself. A first branch with QC at three times the density of QP corrected only half the curvature, and the model now carries the followers (doc/model.md, doc/failures.md).
+
+## Trim
+
+The tap string is 128 unit segments in parallel with the seven segments of the top section, so every tap is a fixed fraction of the PTAT voltage across it, at every code and temperature. It takes 0.19 uA of the 3.2 uA of leg 3. The buffer's input draws no current, so the switches carry none, and their resistance (18 to 34 kohm at ss_cold) drops out. The pfet of each branch conducts with its gate at 0 V, and an nfet beside it would add leakage and little conductance at 1.1 V.
+
+The trim bench (armgap/trim_bench.py, a command bench of signoff/armgap_trim.toml) computes the code at each corner and for each of 30 mismatch samples at tt. Its steps are:
+
+- an operating point at 27 C at codes 0 and 127, and the code nearest the target of 1.2210 V on the line between them, which fails when the target lies outside
+- one more run at that code and the codes beside it, which keeps the nearest to the target
+- DC sweeps from 25 C up and down every 5 C at a corner, and over 12 temperatures for a sample, each held to a transient wake at the corner's temperature within 1 mV
+
+The target is the output at which the corners' trimmed tempco is least in the worst corner, from sweeps of the transistors. The model places it 8.6 mV lower (doc/model.md).
+
+## Results
+
+RESULTS
+
+## Run time
+
+RUNTIME
