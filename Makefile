@@ -120,20 +120,29 @@ test: tables
 	@$(call STAGE,run time,$(MAKE) --no-print-directory run-time)
 	@$(call STAGE,pending,$(MAKE) --no-print-directory pending)
 
-# The configurations run three at a time, the two whole circuits first, each on three cores, so
-# that no core waits on the tail of one run. Each run writes its own log, and every log is printed
-# in the order of the list once all have ended.
+# The configurations run three at a time: the trimmed variant on four cores, armgap on three, and
+# the block configurations one after another on the last core, since each of them is short. Each
+# run writes its own log, and every log is printed in the order of the list once all have ended.
 CONFIGS := armgap_trim armgap $(filter-out armgap_trim armgap,$(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))))
 SIGNOFF_LOGS := build/signoff_logs
+JOBS_armgap_trim := 4
+JOBS_armgap := 3
 
 signoff: setup macro
 	rm -rf $(SIGNOFF_LOGS)
 	mkdir -p $(SIGNOFF_LOGS)
-	status=0; $(MAKE) --no-print-directory -j 3 -k $(CONFIGS:%=$(SIGNOFF_LOGS)/%.log) || status=1; \
+	status=0; $(MAKE) --no-print-directory -j 3 -k $(SIGNOFF_LOGS)/armgap_trim.log $(SIGNOFF_LOGS)/armgap.log \
+	  $(SIGNOFF_LOGS)/blocks || status=1; \
 	for config in $(CONFIGS); do cat $(SIGNOFF_LOGS)/$$config.log; done; exit $$status
 
+$(SIGNOFF_LOGS)/blocks:
+	status=0; for config in $(filter-out armgap_trim armgap,$(CONFIGS)); do \
+	  $(MAKE) --no-print-directory $(SIGNOFF_LOGS)/$$config.log || status=1; \
+	done; exit $$status
+
 $(SIGNOFF_LOGS)/%.log:
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/$*.toml -j 3 > $@ 2>&1 || { echo "signoff run signoff/$*.toml failed" >> $@; exit 1; }
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/$*.toml -j $(or $(JOBS_$*),1) > $@ 2>&1 \
+	  || { echo "signoff run signoff/$*.toml failed" >> $@; exit 1; }
 
 # CPU minutes by configuration and bench, from the run folders of the last signoff runs.
 run-time:

@@ -77,7 +77,7 @@ def deck(setting, title, steps):
               "set num_threads=1",
               "set filetype=binary",
               # The default reltol leaves steps of 0.3 mV between operating points.
-              "option reltol=1e-5 itl1=500 itl2=500",
+              "option reltol=1e-5",
               *steps,
               ".endc",
               ".end"]

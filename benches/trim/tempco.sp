@@ -50,8 +50,9 @@ rload vref 0 100k
 set num_threads=1
 * Two sweeps leave 20 C, one up and one down, each point from the operating point of the last.
 * Twelve temperatures 15 C apart give the box tempco within 0.13 ppm/C of 34 at every corner, and
-* the default reltol leaves steps of 0.3 mV between points, so it is tightened here.
-option reltol=1e-5 itl1=500 itl2=500
+* the default reltol leaves steps of 0.3 mV between points, so it is tightened here. The default
+* iteration limits hand a failing point to gmin stepping sooner, which is faster than more steps.
+option reltol=1e-5
 dc temp 20 125 15
 let vref = v(vref)
 let d1_d2 = v(xdut.xopen.d1) - v(xdut.xopen.d2)

@@ -14,7 +14,7 @@ armgap_trim wake from power-down, two releases
 
 * SUPPLY AND PD
 vsup vdd 0 {vdd}
-vpd pdin 0 pwl(0 {vdd} 10u {vdd} 10.01u 0 30u 0 30.01u {vdd} 40u {vdd} 40.01u 0)
+vpd pdin 0 pwl(0 {vdd} 8u {vdd} 8.01u 0 27u 0 27.01u {vdd} 33u {vdd} 33.01u 0)
 rpd pdin pd 1k
 
 * TRIM CODE
@@ -49,7 +49,7 @@ rload load 0 100k
 
 .control
 set num_threads=1
-tran 10n 60u
+tran 10n 52u
 let vref = v(vref)
 let pd = v(pd)
 let vdd = v(vdd)

@@ -18,7 +18,7 @@ armgap is a 1.2 V bandgap reference hard macro for SKY130. It runs from 1.62 to 
 
 armgap has no logic of its own beyond the power-down inverters, which are transistors in bg_pdctl, so it has no RTL or OpenROAD flow. Its behavioural Verilog view is a model for top-level simulation, not logic, so it has no synthesis flow either.
 
-The datasheet is doc/datasheet.md. The core and its analysis are described in doc/core.md, its model and the stable-point derivation in doc/model.md, and the review of the plan in doc/design_review.rst.
+The datasheet is doc/datasheet.md. The core and its analysis are described in doc/core.md, its model and the stable-point derivation in doc/model.md, and the review of the plan in doc/design_review.rst. armgap_trim, the trimmed and curvature-corrected variant, has its own section below and its note in doc/trim.md.
 
 ## Results
 
@@ -51,7 +51,23 @@ The whole circuit is simulated with every block as transistors, and every block 
 | Power-down current (signoff/armgap_pdctl.toml) | 200 nA | 2.7 nA | ff_hot | extracted PD control | met |
 | VREF at every corner (signoff/armgap_macro.toml) | 1.15 to 1.27 V | 1.2304 to 1.2360 V | ff_cold_highr, tt | extracted macro | met |
 
-The dropout row is the project's own. It keeps the supply at which VREF has moved 1 mV on a slow ramp down at 1.55 V or lower, so that no change raises it. Every configuration ends SIGNOFF PASS in that run. The wake, pulse, ramp and dropout benches also print the peak and dip of every release and the lowest PG, which doc/core.md and the datasheet give at every corner. The aim of a wake peak within 5 % of final is not met at every corner, and signoff/pending says where. The pulse and line benches have no row, so `signoff run` leaves them out, and `make margins` runs them. The configuration of each drawn block, and signoff/armgap_macro.toml for the assembled macro, also hold DRC, LVS and extraction of their cell, and the macro's LEF. Each of them simulates its row with its own cell extracted and the other blocks as schematics, except the macro's, which simulates the extraction of the whole macro. doc/core.md describes the core, its blocks, their layouts and the macro, and doc/failures.md every failed attempt. Everything that is not met or not built is listed in signoff/pending, which CI prints. The trimmed variant armgap_trim, whose limits are already in signoff/, is not built yet, and signoff/pending lists it with each of its configurations.
+The dropout row is the project's own. It keeps the supply at which VREF has moved 1 mV on a slow ramp down at 1.55 V or lower, so that no change raises it. Every configuration ends SIGNOFF PASS in that run. The wake, pulse, ramp and dropout benches also print the peak and dip of every release and the lowest PG, which doc/core.md and the datasheet give at every corner. The aim of a wake peak within 5 % of final is not met at every corner, and signoff/pending says where. The pulse and line benches have no row, so `signoff run` leaves them out, and `make margins` runs them. The configuration of each drawn block, and signoff/armgap_macro.toml for the assembled macro, also hold DRC, LVS and extraction of their cell, and the macro's LEF. Each of them simulates its row with its own cell extracted and the other blocks as schematics, except the macro's, which simulates the extraction of the whole macro. doc/core.md describes the core, its blocks, their layouts and the macro, and doc/failures.md every failed attempt. Everything that is not met or not built is listed in signoff/pending, which CI prints.
+
+## armgap_trim
+
+armgap_trim is the second macro, a trimmed and curvature-corrected variant of armgap with the pins `VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 VREF`. A 7-bit code on static pins (TRIM0 the least significant bit) picks one of 128 taps of a resistor string across the top section of R4, and a branch takes a current shaped like VT ln(T/T0) out of R4 to cancel most of the curvature of Vbe3. The code is computed once at 27 C, for a target of 1.2210 V. It reuses bg_mirror, bg_sense, bg_amp, bg_startup, bg_buffer and bg_pdctl unchanged, and adds bg_core_trim, bg_trim, bg_curv and bg_divider, which are simulated as schematics and not drawn yet. doc/trim.md describes the design, doc/model.md its model, and the datasheet its pins and figures in a draft.
+
+```
+ leg 3 ──► VR ──┬── R4 top, 7 segments ───┬── R4 rest, 54 segments ── E3 ── Q3      bg_core_trim
+                └── tap string, 128 ──────┘ VRT
+                      │ 128 taps           ▲ Ic, shaped like VT ln(T/T0)
+                      │                   bg_curv: MN2 sinks (VbeC - VbeP)/RC
+                bg_trim: 7 levels of pfet switches ──► VT ──► bg_buffer INP
+                      ▲ TRIM[6:0], an inverter a bit for the complements
+                bg_buffer OUT ── VREF ── bg_divider, gain 15/14 ──► FB ──► INN
+```
+
+TRIM_RESULTS
 
 ## Use
 
