@@ -120,18 +120,18 @@ test: tables
 	@$(call STAGE,run time,$(MAKE) --no-print-directory run-time)
 	@$(call STAGE,pending,$(MAKE) --no-print-directory pending)
 
-# The configurations run three at a time: the trimmed variant on four cores, armgap on three, and
+# The configurations run three at a time: armgap on four cores, the trimmed variant on three, and
 # the block configurations one after another on the last core, since each of them is short. Each
 # run writes its own log, and every log is printed in the order of the list once all have ended.
 CONFIGS := armgap_trim armgap $(filter-out armgap_trim armgap,$(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))))
 SIGNOFF_LOGS := build/signoff_logs
-JOBS_armgap_trim := 4
-JOBS_armgap := 3
+JOBS_armgap_trim := 3
+JOBS_armgap := 4
 
 signoff: setup macro
 	rm -rf $(SIGNOFF_LOGS)
 	mkdir -p $(SIGNOFF_LOGS)
-	status=0; $(MAKE) --no-print-directory -j 3 -k $(SIGNOFF_LOGS)/armgap_trim.log $(SIGNOFF_LOGS)/armgap.log \
+	status=0; $(MAKE) --no-print-directory -j 3 -k $(SIGNOFF_LOGS)/armgap.log $(SIGNOFF_LOGS)/armgap_trim.log \
 	  $(SIGNOFF_LOGS)/blocks || status=1; \
 	for config in $(CONFIGS); do cat $(SIGNOFF_LOGS)/$$config.log; done; exit $$status
 

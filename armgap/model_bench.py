@@ -252,10 +252,10 @@ def macro(setting, conditions):
              ".option method=gear"]
     steps = []
     for index, (celsius, vdd) in enumerate(conditions):
-        # Each point starts from power-down, so none inherits a stuck operating point.
-        # reset puts back the temperature of the header, so the temperature follows it.
-        steps += [f"alterparam vdd = {vdd}",
-                  "reset",
+        # Each point starts from power-down, so none inherits a stuck operating point. The supply is
+        # altered in place, because alterparam needs a reset, which parses the whole netlist again.
+        steps += [f"alter vsup dc = {vdd}",
+                  f"alter vpd pwl = [ 0 {vdd} 1u {vdd} 1.01u 0 ]",
                   f"option temp = {celsius}",
                   "tran 20n 30u",
                   f"write macro_{index}.raw v(vref) v(xdut.xopen.vr)",

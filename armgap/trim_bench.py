@@ -31,12 +31,13 @@ class Setting:
     root: Path
     corner: str
     celsius: float
+    vdd: float
     sample: bool
     full_sweep: bool
 
     @classmethod
     def from_environment(cls):
-        names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP"]
+        names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD"]
         missing = [name for name in names if not os.environ.get(name)]
         if missing:
             raise BenchError(f"{', '.join(missing)} not set, so this is not a signoff run")
@@ -45,21 +46,34 @@ class Setting:
         full_sweep = os.environ.get("SIGNOFF_FULL_SWEEP", "0") not in ("", "0", "0.0")
         return cls(Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
                    Path(os.environ["SIGNOFF_NETLIST"]), Path.cwd(), os.environ["SIGNOFF_CORNER"],
-                   float(os.environ["SIGNOFF_TEMP"]), seed not in ("", "0"), full_sweep)
+                   float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]), seed not in ("", "0"),
+                   full_sweep)
 
 
 # DECKS
 
-def code_sources():
+def levels(code, vdd):
+    """The voltage of each trim pin, TRIM0 first, for a code."""
+    if not 0 <= code < CODES:
+        raise BenchError(f"code {code} lies outside 0 to {CODES - 1}")
+    return [vdd if (code >> bit) & 1 else 0.0 for bit in range(BITS)]
+
+
+def code_sources(code, vdd):
     # Each pin is held at a rail through 1 kohm, as a host's register would hold it.
-    lines = [".param code = 64"]
-    for bit in range(BITS):
-        lines += [f"vtrim{bit} trim{bit}_in 0 {{vdd * (floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)}))}}",
-                  f"rtrim{bit} trim{bit}_in trim{bit} 1k"]
+    lines = []
+    for bit, level in enumerate(levels(code, vdd)):
+        lines += [f"vtrim{bit} trim{bit}_in 0 {level:g}", f"rtrim{bit} trim{bit}_in trim{bit} 1k"]
     return lines
 
 
-def deck(setting, title, steps):
+def set_code(code, vdd):
+    # The sources are altered in place, because alterparam needs a reset, which parses the whole
+    # netlist again and cost more than the operating point itself.
+    return [f"alter vtrim{bit} dc = {level:g}" for bit, level in enumerate(levels(code, vdd))]
+
+
+def deck(setting, title, code, steps):
     pins = " ".join(f"trim{bit}" for bit in range(BITS))
     lines = [f"trim bench: {title}", f".include {setting.header}", f".include {setting.netlist}"]
     lines += [f".include {setting.root / name}" for name in MACRO]
@@ -67,7 +81,7 @@ def deck(setting, title, steps):
               "* The transient starts in power-down, and an operating point takes the dc value, awake.",
               "vpd pdin 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)",
               "rpd pdin pd 1k",
-              *code_sources(),
+              *code_sources(code, setting.vdd),
               f"xdut vdd 0 pd {pins} vref armgap_trim",
               "cload vref 0 5p",
               "rload vref 0 100k",
@@ -82,11 +96,6 @@ def deck(setting, title, steps):
               ".endc",
               ".end"]
     return lines
-
-
-def at_code(code, celsius):
-    # reset puts back the temperature of the header, so the temperature follows it.
-    return [f"alterparam code = {code}", "reset", f"option temp = {celsius}"]
 
 
 def simulate(setting, name, lines):
@@ -110,10 +119,10 @@ def load(setting, name):
 
 def operating_points(setting, name, codes):
     """VREF at 27 C at each code, from one operating point each."""
-    steps = []
+    steps = [f"option temp = {TRIM_CELSIUS}"]
     for code in codes:
-        steps += [*at_code(code, TRIM_CELSIUS), "op", "let vref = v(vref)", f"write {name}_{code}.raw vref"]
-    simulate(setting, name, deck(setting, f"{name} at codes {', '.join(map(str, codes))}", steps))
+        steps += [*set_code(code, setting.vdd), "op", "let vref = v(vref)", f"write {name}_{code}.raw vref"]
+    simulate(setting, name, deck(setting, f"{name} at codes {', '.join(map(str, codes))}", codes[0], steps))
     values = {}
     for code in codes:
         plot = load(setting, f"{name}_{code}.raw")
@@ -125,13 +134,13 @@ def sweep(setting, code):
     """VREF against temperature at code, up and down from the sweep's start, and
     VREF 30 us after a release from power-down at the corner's temperature."""
     start, step = SAMPLE_SWEEP if setting.sample and not setting.full_sweep else CORNER_SWEEP
-    steps = [*at_code(code, start),
+    steps = [f"option temp = {start}",
              f"dc temp {start} {SPAN[1]} {step}", "let vref = v(vref)", "write sweep_up.raw vref",
              f"dc temp {start} {SPAN[0]} {-step}", "let vref = v(vref)", "write sweep_down.raw vref",
              # The transient runs last, because an operating point taken after it found a false state.
              f"option temp = {setting.celsius}", "tran 50n 30u", "let vref = v(vref)",
              "write sweep_wake.raw vref"]
-    simulate(setting, "sweep", deck(setting, f"temperature sweep at code {code}", steps))
+    simulate(setting, "sweep", deck(setting, f"temperature sweep at code {code}", code, steps))
 
     plots = [load(setting, "sweep_up.raw"), load(setting, "sweep_down.raw")]
     temperature, vref = measure.merge_temperatures(

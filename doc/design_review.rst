@@ -298,7 +298,7 @@ whole circuit.
        17 %, so the kick lets go at about 87 % of the full current, against 73 % in armgap.
      - medium
      - No change, because bg_startup is shared with armgap. The whole circuit starts and settles at every corner,
-       12.6 us after PD release and 16.5 us from the supply ramp at ff_cold_highr.
+       12.3 us after PD release and 16.5 us from the supply ramp at ff_cold_highr.
      - startup, settle_pd and settle_ramp of signoff/armgap_trim.toml at every corner.
    * - The p+ to n-well junctions of the tree switches put 3.5 to 4.5 mV/V of the supply onto VREF at 10 kHz, and
        bg_curv adds about 4.7 mV/V at DC at ss_cold, so rejection at 10 kHz has little margin there and the stretch
@@ -311,8 +311,8 @@ whole circuit.
    * - bg_curv settles 1.9 to 3 us after PG, because DP charges at I1/16 and DX then discharges about 1.4 pF of
        mirror gates, so VREF sits up to 6 % high for 2 to 3 us on each wake.
      - low
-     - No change. The wake bench gives peaks of 3.0 % at tt, 5.8 % at ss_cold and 14.4 % at ff_cold_highr, and
-       settling within 12.6 us, and the aim of 5 % stays in signoff/pending with these figures. Shorter mirror
+     - No change. The wake bench gives peaks of 3.0 % at tt, 5.7 % at ss_cold and 11.8 % at ff_cold_highr, and
+       settling within 12.3 us, and the aim of 5 % stays in signoff/pending with these figures. Shorter mirror
        devices would cost rejection at ss_cold.
      - settle_pd at every corner, and the wake peaks that signoff/pending lists.
    * - A trim of the PTAT term turns a flat offset into slope, so a sense-pair offset of 3 sigma takes the trimmed

@@ -46,21 +46,20 @@ def test_nearest_code_falling_line_fails(low, high):
 
 # TRIM PIN SOURCES
 
-def pin_levels(code, vdd=1.8):
+def pin_levels(lines, pattern):
     levels = []
-    for line in trim_bench.code_sources():
-        match = re.fullmatch(r"vtrim(\d) trim\1_in 0 \{(.+)\}", line)
+    for line in lines:
+        match = re.fullmatch(pattern, line)
         if match:
             assert int(match[1]) == len(levels)
-            levels.append(eval(match[2], {"floor": math.floor, "code": code, "vdd": vdd}))
+            levels.append(float(match[2]))
     return levels
 
 
 def test_code_sources_lines():
-    lines = trim_bench.code_sources()
-    assert lines[0] == ".param code = 64"
-    assert lines[2::2] == [f"rtrim{bit} trim{bit}_in trim{bit} 1k" for bit in range(7)]
-    assert len(lines) == 15
+    lines = trim_bench.code_sources(64, 1.8)
+    assert lines[1::2] == [f"rtrim{bit} trim{bit}_in trim{bit} 1k" for bit in range(7)]
+    assert len(lines) == 14
 
 
 @pytest.mark.parametrize("code, bits", [
@@ -68,13 +67,22 @@ def test_code_sources_lines():
     (85, [1, 0, 1, 0, 1, 0, 1]), (42, [0, 1, 0, 1, 0, 1, 0]), (127, [1] * 7),
 ])
 def test_code_sources_bits(code, bits):
-    assert pin_levels(code) == pytest.approx([1.8 * bit for bit in bits])
+    sources = pin_levels(trim_bench.code_sources(code, 1.8), r"vtrim(\d) trim\1_in 0 (\S+)")
+    altered = pin_levels(trim_bench.set_code(code, 1.8), r"alter vtrim(\d) dc = (\S+)")
+    assert sources == pytest.approx([1.8 * bit for bit in bits])
+    assert altered == sources
 
 
 def test_code_sources_every_code():
     for code in range(128):
-        levels = pin_levels(code, vdd=1.0)
+        levels = trim_bench.levels(code, 1.0)
         assert sum(round(level) << bit for bit, level in enumerate(levels)) == code
+
+
+@pytest.mark.parametrize("code", [-1, 128])
+def test_code_outside_range_fails(code):
+    with pytest.raises(BenchError, match="outside"):
+        trim_bench.levels(code, 1.8)
 
 
 # OFFSET BUDGET

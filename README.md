@@ -51,7 +51,7 @@ The whole circuit is simulated with every block as transistors, and every block 
 | Power-down current (signoff/armgap_pdctl.toml) | 200 nA | 2.7 nA | ff_hot | extracted PD control | met |
 | VREF at every corner (signoff/armgap_macro.toml) | 1.15 to 1.27 V | 1.2304 to 1.2360 V | ff_cold_highr, tt | extracted macro | met |
 
-The dropout row is the project's own. It keeps the supply at which VREF has moved 1 mV on a slow ramp down at 1.55 V or lower, so that no change raises it. Every configuration ends SIGNOFF PASS in that run. The wake, pulse, ramp and dropout benches also print the peak and dip of every release and the lowest PG, which doc/core.md and the datasheet give at every corner. The aim of a wake peak within 5 % of final is not met at every corner, and signoff/pending says where. The pulse and line benches have no row, so `signoff run` leaves them out, and `make margins` runs them. The configuration of each drawn block, and signoff/armgap_macro.toml for the assembled macro, also hold DRC, LVS and extraction of their cell, and the macro's LEF. Each of them simulates its row with its own cell extracted and the other blocks as schematics, except the macro's, which simulates the extraction of the whole macro. doc/core.md describes the core, its blocks, their layouts and the macro, and doc/failures.md every failed attempt. Everything that is not met or not built is listed in signoff/pending, which CI prints.
+The dropout row is the project's own. It keeps the supply at which VREF has moved 1 mV on a slow ramp down at 1.55 V or lower, so that no change raises it. Every configuration of armgap ends SIGNOFF PASS in that run, and signoff/armgap_trim.toml ends SIGNOFF OPEN with its model row alone in signoff/pending. The wake, pulse, ramp and dropout benches also print the peak and dip of every release and the lowest PG, which doc/core.md and the datasheet give at every corner. The aim of a wake peak within 5 % of final is not met at every corner, and signoff/pending says where. The pulse and line benches have no row, so `signoff run` leaves them out, and `make margins` runs them. The configuration of each drawn block, and signoff/armgap_macro.toml for the assembled macro, also hold DRC, LVS and extraction of their cell, and the macro's LEF. Each of them simulates its row with its own cell extracted and the other blocks as schematics, except the macro's, which simulates the extraction of the whole macro. doc/core.md describes the core, its blocks, their layouts and the macro, and doc/failures.md every failed attempt. Everything that is not met or not built is listed in signoff/pending, which CI prints.
 
 ## armgap_trim
 
@@ -67,7 +67,44 @@ armgap_trim is the second macro, a trimmed and curvature-corrected variant of ar
                 bg_buffer OUT ── VREF ── bg_divider, gain 15/14 ──► FB ──► INN
 ```
 
-TRIM_RESULTS
+The figures below come from `signoff run signoff/armgap_trim.toml`, the run that `make test` makes, at the five locked corners, with the shared blocks drawn and extracted and bg_core_trim, bg_trim, bg_curv and bg_divider as schematics. Every row of the specification is judged at the middle code (64). The worst corner is named.
+
+| Row | Limit | Worst figure | Corner | Status |
+|---|---|---|---|---|
+| VREF at tt | 1.17 to 1.25 V | 1.2230 V | tt | met |
+| VREF at every corner | 1.15 to 1.27 V | 1.2224 to 1.2248 V | ff_cold_highr, ff_hot_low | met |
+| VREF after a 1 ms ramp | 1.15 to 1.27 V | 1.2223 to 1.2248 V | ff_cold_highr, ff_hot_low | met |
+| Box tempco, -40 to 125 C | 60 ppm/C | 12.1 ppm/C | ff_hot | met |
+| Box tempco at tt (stretch) | 30 ppm/C | 8.3 ppm/C | tt | met |
+| Spread, sigma/mean of 30 samples | 0.5 % | 0.416 % | tt | met |
+| PSRR at 10 kHz | 40 dB | 43.0 dB | ss_cold | met |
+| PSRR at DC (stretch) | 55 dB | 43.5 dB | ss_cold | missed, pending |
+| Core loop phase margin | 45 deg | 54.4 deg | ff_hot_low | met |
+| Buffer phase margin | 45 deg | 55.4 deg | ff_hot_low | met |
+| Settling after PD release | 20 us | 12.3 us | ff_cold_highr | met |
+| Settling from a 10 us supply ramp | 20 us | 16.5 us | ff_cold_highr | met |
+| Supply current, less the load | 40 uA | 35.7 uA | tt | met |
+| Power-down current | 200 nA | 9.8 nA | ff_hot | met |
+| Model against transistors | 2 mV | not measured | | pending, its bench comes with the drawn blocks |
+| VREF at codes 0 and 127 | 1.15 to 1.27 V | 1.1835 to 1.2650 V | ff_hot_low code=0, ff_hot_low code=127 | met |
+| Settling after PD release, codes 0 and 127 | 20 us | 8.4 us | ss_cold code=127 | met |
+| Buffer phase margin, codes 0 and 127 | 45 deg | 54.5 deg | ff_hot_low code=0 | met |
+| Trimmed tempco at each corner (stretch) | 5 ppm/C | 5.9 ppm/C | ss_cold | missed, pending |
+| Trimmed VREF against the target | 0.5 steps | 0.47 steps | ss_cold | met |
+| Trimmed tempco of each of 30 samples | 60 ppm/C | 46.0 ppm/C | tt | met |
+| Trimmed VREF against the target, 30 samples | 0.5 steps | 0.46 steps | tt | met |
+
+The trim bench computes the code at each corner from the two end codes and confirms it against its neighbour, and then sweeps the output at that code every 5 C. The model's figures are those of `make trim-design` (doc/model.md), with ideal-follower terms replaced by the weak-inversion law.
+
+| Corner | Code | Trimmed VREF at 27 C | Trimmed tempco | Tempco at code 64 | Model, tempco at its own best tap |
+|---|---|---|---|---|---|
+| tt | 60 | 1.2211 V | 4.1 ppm/C | 8.3 ppm/C | 0.6 ppm/C |
+| ss_cold | 60 | 1.2212 V | 5.9 ppm/C | 5.5 ppm/C | 0.7 ppm/C |
+| ff_hot | 59 | 1.2210 V | 5.5 ppm/C | 12.1 ppm/C | 0.5 ppm/C |
+| ff_hot_low | 58 | 1.2210 V | 3.1 ppm/C | 9.6 ppm/C | 0.5 ppm/C |
+| ff_cold_highr | 60 | 1.2212 V | 4.0 ppm/C | 7.5 ppm/C | 0.9 ppm/C |
+
+The 30 mismatch samples at tt, each trimmed to its own code, show a trimmed tempco of 12.9 ppm/C on average with a sigma of 10.4 ppm/C, from 3.9 to 46.0 ppm/C, against the model's 8.7 ppm/C per sigma of the slope that a trim at 27 C leaves from the flat offsets of the mirror, the sense pair and the buffer. The stretch aim of 5 ppm/C is met at three corners and missed at two, because the zero-tempco outputs of the corners spread by about 2 mV about the one target, and signoff/pending holds it with its best figure.
 
 ## Use
 
@@ -78,7 +115,7 @@ make wake    # the wake bench at tt: output voltage, settling time and supply cu
 make test    # the Python tests, signoff on every configuration, then the pending list
 ```
 
-`make wake CORNER=ss_cold` runs another corner. `make layout` draws the seven blocks into build/layout, `make macro` assembles them into build/macro/armgap.gds and writes build/macro/armgap.lef, and `make layout-plot` draws their PNGs in doc/. `make crossings` judges every row at the locked corners and the three crossings of benches/crossings/armgap_crossings.toml (ss_cold_lowr, ss_hot_low, tt_hot_low), and runs the pulse and line benches at the crossings. `make margins` runs the pulse and line benches at the five locked corners, `make spread-long` runs 200 mismatch samples of the wake bench at tt, and `make spread-groups` splits the spread by device group. `make sizes` prints every device size with the figure that set it, from the gm/ID and Vbe tables that `make tables` builds into build/tables. `make model` runs the model bench at the five corners, `make derivation` prints the stable-point table of doc/model.md from it, `make plots` remakes the plots of the datasheet from simulation, and `make area` prints the device area of each block.
+`make wake CORNER=ss_cold` runs another corner. `make layout` draws the seven blocks into build/layout, `make macro` assembles them into build/macro/armgap.gds and writes build/macro/armgap.lef, and `make layout-plot` draws their PNGs in doc/. `make crossings` judges every row at the locked corners and the three crossings of benches/crossings/armgap_crossings.toml (ss_cold_lowr, ss_hot_low, tt_hot_low), and runs the pulse and line benches at the crossings. `make margins` runs the pulse and line benches at the five locked corners, `make spread-long` runs 200 mismatch samples of the wake bench at tt, and `make spread-groups` splits the spread by device group. `make sizes` prints every device size with the figure that set it, from the gm/ID and Vbe tables that `make tables` builds into build/tables. `make model` runs the model bench at the five corners, `make derivation` prints the stable-point table of doc/model.md from it, `make trim-design` prints the design figures of armgap_trim from the same fits, `make trim-codes` runs both end codes of armgap_trim at every corner and its 30 trimmed samples every 5 C, `make run-time` prints the CPU minutes of the last signoff runs by configuration and bench, `make plots` remakes the plots of the datasheet from simulation, and `make area` prints the device area of each block.
 
 ## Views
 
@@ -87,6 +124,7 @@ make test    # the Python tests, signoff on every configuration, then the pendin
 | GDS of the macro | build/macro/armgap.gds | `make macro`, checked by signoff/armgap_macro.toml (DRC, LVS, extraction) |
 | LEF of the macro | build/macro/armgap.lef | `make macro` (Magic's LEF writer), checked by signoff/armgap_macro.toml |
 | SPICE netlist | spice/armgap.spice, spice/armgap_open.spice and the seven blocks in spice/ | LVS of every block and of the macro in `make test` |
+| SPICE netlist of armgap_trim | spice/armgap_trim.spice, spice/armgap_trim_open.spice and its blocks in spice/ | signoff/armgap_trim.toml in `make test`, on the schematics of its four new blocks |
 | Behavioural Verilog | verilog/armgap.v | tests/test_verilog_view.py in `make test`, an Icarus bench (verilog/armgap_tb.v) against the datasheet's typical output and wake time |
 | Datasheet | doc/datasheet.md | the signoff runs of `make test`, as its last table says |
 

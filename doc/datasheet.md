@@ -189,3 +189,60 @@ The drawn blocks are 2 to 7 times the area of their devices, because they also h
 | Drawn area | the signoff runs of the drawn blocks and of the macro in `make test` |
 | Device area | `make area`, from the netlists in spice/ |
 | Plots | `make plots` on this revision (layout plots `make layout-plot`) |
+
+# armgap_trim (draft)
+
+armgap_trim is the trimmed, curvature-corrected variant of armgap. Its output is trimmed once at 27 C by a 7-bit code on static pins, and a branch cancels most of the curvature of Vbe, so the trimmed output holds a few ppm/C at each corner. Four of its blocks (bg_core_trim, bg_trim, bg_curv, bg_divider) are simulated as schematics and are not drawn yet, so this draft has no layout, pin positions or Verilog view. doc/trim.md describes the circuit.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | supply | ground, also the substrate of the pnps |
+| PD | digital input | high powers the macro down and pulls VREF to VSS, low runs it |
+| TRIM0 to TRIM6 | digital inputs | trim code, TRIM0 the least significant bit, held static by the host at the rails |
+| VREF | analog output | trimmed reference, for up to 5 pF in parallel with 100 kohm |
+
+The trim pins drive only gates and draw no static current. The code is kept by the host through power-down, because the macro holds no register.
+
+## Trim transfer
+
+Code k picks tap k of 128, counted from the lowest, and VREF rises with the code in steps of 0.482 mV at 27 C. The step is a fixed fraction of a PTAT voltage, so it grows with temperature (about 0.38 mV at -40 C and 0.64 mV at 125 C). The code that puts VREF at 27 C nearest the target of 1.2210 V flattens the output against temperature, and the trim bench computes it from VREF at codes 0 and 127.
+
+| Corner | VREF at code 0 | VREF at code 127 | Code for 1.2210 V | VREF at that code |
+|---|---|---|---|---|
+| tt | 1.1922 V | 1.2534 V | 60 | 1.2211 V |
+| ss_cold | 1.1923 V | 1.2535 V | 60 | 1.2212 V |
+| ff_hot | 1.1925 V | 1.2537 V | 59 | 1.2210 V |
+| ff_hot_low | 1.1930 V | 1.2542 V | 58 | 1.2210 V |
+| ff_cold_highr | 1.1923 V | 1.2534 V | 60 | 1.2212 V |
+
+## Results
+
+Every figure is from the schematics of the four new blocks with the shared blocks extracted, in the signoff run of signoff/armgap_trim.toml in `make test`.
+
+| Figure | Limit | tt | ss_cold | ff_hot | ff_hot_low | ff_cold_highr |
+|---|---|---|---|---|---|---|
+| VREF at code 64 | 1.15 to 1.27 V | 1.2230 V | 1.2231 V | 1.2246 V | 1.2248 V | 1.2224 V |
+| Tempco at code 64 | 60 ppm/C | 8.3 | 5.5 | 12.1 | 9.6 | 7.5 |
+| Trimmed tempco | 5 ppm/C aim | 4.1 | 5.9 | 5.5 | 3.1 | 4.0 |
+| PSRR at 10 kHz | 40 dB | 52.2 dB | 43.0 dB | 52.5 dB | 62.1 dB | 51.6 dB |
+| PSRR at DC | 55 dB aim | 55.9 dB | 43.5 dB | 61.2 dB | 83.0 dB | 55.7 dB |
+| Settling after PD release | 20 us | 6.7 us | 8.8 us | 5.2 us | 5.7 us | 12.6 us |
+| Peak after PD release | | 3.0 % | 5.7 % | 2.1 % | 5.8 % | 10.8 % |
+| Settling from a 10 us ramp | 20 us | 14.7 us | 16.0 us | 12.8 us | 14.0 us | 16.5 us |
+| Supply current, less the load | 40 uA at tt | 35.7 uA | 26.8 uA | 49.3 uA | 48.6 uA | 27.3 uA |
+| Power-down current | 200 nA | 1.0 nA | 0.7 nA | 11.1 nA | 9.9 nA | 1.3 nA |
+| Core loop phase margin | 45 deg | 60.9 | 62.1 | 55.0 | 54.4 | 57.4 |
+| Buffer phase margin | 45 deg | 64.3 | 72.6 | 55.8 | 55.4 | 74.6 |
+
+The settling, peak and power-down figures are those of the first release. The untrimmed spread at code 64 is 0.416 % sigma/mean over 30 samples at tt. Trimmed, the 30 samples show 12.9 ppm/C on average with a sigma of 10.4 ppm/C and a worst of 46.0 ppm/C. The model's offset budget gives 8.7 ppm/C per sigma of slope (doc/model.md). At codes 0 and 127 VREF stays within 1.1835 to 1.2650 V at tt, ss_cold and ff_hot_low, the wake settles within 8.4 us and the buffer keeps 54.5 deg of margin.
+
+## Sources of the figures of armgap_trim
+
+| Figures | Run |
+|---|---|
+| Trim transfer, results, spread and samples | `signoff run` of signoff/armgap_trim.toml in `make test` on this revision, new blocks as schematics and shared blocks extracted |
+| Model figures | `make trim-design` on the fits of the `make crossings` run of revision 4084ebc (doc/model.md) |
+| Step at -40 and 125 C | the single-block runs of the review of the variant as built (doc/design_review.rst) |

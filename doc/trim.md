@@ -45,11 +45,27 @@ The trim bench (armgap/trim_bench.py, a command bench of signoff/armgap_trim.tom
 - one more run at that code and the codes beside it, which keeps the nearest to the target
 - DC sweeps from 25 C up and down every 5 C at a corner, and over 12 temperatures for a sample, each held to a transient wake at the corner's temperature within 1 mV
 
-The target is the output at which the corners' trimmed tempco is least in the worst corner, from sweeps of the transistors. The model places it 8.6 mV lower (doc/model.md).
+We set the target from the trim bench's sweeps at the five corners on the previous netlist, as the output at which the worst corner's trimmed tempco is least. The model places the zero-tempco output 8.6 mV lower (doc/model.md).
 
 ## Results
 
-RESULTS
+Every figure here comes from `signoff run signoff/armgap_trim.toml` in `make test` (README.md gives every row), with the shared blocks extracted and the new blocks as schematics.
+
+| Corner | Code | VREF at 27 C | Trimmed tempco | Tempco at code 64 | VREF at codes 0 and 127 | Step |
+|---|---|---|---|---|---|---|
+| tt | 60 | 1.2211 V | 4.1 ppm/C | 8.3 ppm/C | 1.1922, 1.2534 V | 0.482 mV |
+| ss_cold | 60 | 1.2212 V | 5.9 ppm/C | 5.5 ppm/C | 1.1923, 1.2535 V | 0.482 mV |
+| ff_hot | 59 | 1.2210 V | 5.5 ppm/C | 12.1 ppm/C | 1.1925, 1.2537 V | 0.482 mV |
+| ff_hot_low | 58 | 1.2210 V | 3.1 ppm/C | 9.6 ppm/C | 1.1930, 1.2542 V | 0.482 mV |
+| ff_cold_highr | 60 | 1.2212 V | 4.0 ppm/C | 7.5 ppm/C | 1.1923, 1.2534 V | 0.481 mV |
+
+The trimmed tempco is under 5 ppm/C at three corners and above it at two, against the model's 0.5 to 0.9 ppm/C at its own best tap. The residual is a slope at ss_cold and ff_hot, because the output at which each corner has no slope lies about 1 mV above the target at ss_cold and 1 mV below it at ff_hot, and one target serves every corner. The base current of the pnps, whose beta runs from 14.7 (ff) to 23.4 (ss) at 27 C, moves that output from corner to corner in the model too. The code lands within 0.5 steps of the target everywhere, and the end codes span about ±30 mV about it.
+
+At the middle code, untrimmed, the spread of the 30 samples is 0.416 % sigma/mean, and the tempco 5.5 to 12.1 ppm/C. Each sample trimmed to its own code (codes 33 to 75) shows a trimmed tempco of 12.9 ppm/C on average, with a sigma of 10.4 ppm/C and a worst sample of 46.0 ppm/C. The model's offset budget expects 8.7 ppm/C per sigma of slope (doc/model.md). A box tempco is a magnitude on top of the curvature that is left, so its mean and sigma both come out larger than the slope's sigma would suggest, and the worst sample, trimmed to a low code, carries the largest flat offset of the 30. Every sample stays inside the 60 ppm/C of the specification, and every sample lands within half a step of the target.
+
+The supply current at tt is 35.7 uA, and the power-down current at most 9.8 nA (ff_hot), of which the 254 switches and seven inverters of bg_trim add a few nanoamperes at ff_hot. The wake settles within 12.3 us and the ramp within 16.5 us, both at ff_cold_highr. Rejection at 10 kHz is lowest at ss_cold (43.0 dB), where bg_curv and the wells of the tree carry the supply onto the taps, and the stretch row at DC is missed there (43.5 dB).
+
+The end codes are judged at tt, ss_cold and ff_hot_low in CI, and `make trim-codes` runs them at every corner. The circuit fault of the variant, MN2 with its gate on the PTAT diode (tests/faults/curvature_follower_on_ptat_unit.patch), loses the correction and fails the tempco row at every corner.
 
 ## Run time
 
