@@ -120,13 +120,14 @@ test: tables
 	@$(call STAGE,run time,$(MAKE) --no-print-directory run-time)
 	@$(call STAGE,pending,$(MAKE) --no-print-directory pending)
 
-# The configurations run three at a time: armgap on four cores, the trimmed variant on three, and
-# the block configurations one after another on the last core, since each of them is short. Each
+# The configurations run three at a time: armgap on five cores, the trimmed variant on four, and
+# the block configurations one after another, since each of them is short. signoff runs the faults
+# of a configuration one at a time, and armgap's two take longest, so armgap starts with the most. Each
 # run writes its own log, and every log is printed in the order of the list once all have ended.
 CONFIGS := armgap_trim armgap $(filter-out armgap_trim armgap,$(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))))
 SIGNOFF_LOGS := build/signoff_logs
-JOBS_armgap_trim := 3
-JOBS_armgap := 4
+JOBS_armgap_trim := 4
+JOBS_armgap := 5
 
 signoff: setup macro
 	rm -rf $(SIGNOFF_LOGS)
