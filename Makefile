@@ -112,7 +112,8 @@ layout-plot: macro
 
 # TESTS AND SIGN-OFF
 # Each stage prints its own time, so that a slow stage shows in the CI log.
-STAGE = start=$$(date +%s); echo "=== $(1)"; $(2); echo "=== $(1) took $$(( $$(date +%s) - start )) s"
+# A stage that fails still prints its time, and then fails the target with its own status.
+STAGE = start=$$(date +%s); echo "=== $(1)"; $(2); status=$$?; echo "=== $(1) took $$(( $$(date +%s) - start )) s"; exit $$status
 
 test: tables
 	@$(call STAGE,pytest,$(VENV_PYTHON) -m pytest -q tests)

@@ -244,3 +244,7 @@ The first loop_core deck of the variant passed VREF to INN, as armgap's does, an
 ## Tree wells on VR
 
 To keep the supply's ripple out of the taps, the n-wells of the 254 switches were moved from VDD to VR, above every tap. Rejection at 10 kHz fell from 52.2 to 46.7 dB at tt and from 43.0 to 41.8 dB at ss_cold, and the trimmed tempco at ss_cold rose from 5.9 to 8.1 ppm/C. Half the switches are off with their gates on a complement at VDD, and their gate-to-body capacitance, about 0.16 pF in all, then couples the supply into VR, whose impedance is about 170 kohm. The wells went back to VDD.
+
+## Failures hidden by the stage timer
+
+The stage timer of `make test` ran each stage with a semicolon before the line that prints its time, so the target took the status of that print, and a failed sign-off left `make test` and .ci/run green. The clean-clone runs of the first netlists of armgap_trim exited 0 while signoff/armgap.toml ended SIGNOFF FAIL, because the patch of the fault seven_q2_units no longer applied to spice/bg_core_netlist.py once the generator had gained the trimmed core. The timer now keeps the stage's status, and the patch was made again against the present files.
