@@ -67,7 +67,7 @@ armgap_trim is the second macro, a trimmed and curvature-corrected variant of ar
                 bg_buffer OUT ── VREF ── bg_divider, gain 15/14 ──► FB ──► INN
 ```
 
-The figures below come from `signoff run signoff/armgap_trim.toml`, the run that `make test` makes, at the five locked corners, with the shared blocks drawn and extracted and bg_core_trim, bg_trim, bg_curv and bg_divider as schematics. Every row of the specification is judged at the middle code (64). The worst corner is named.
+The figures below come from `signoff run signoff/armgap_trim.toml`, the run that `make test` makes, here in the clean-clone run of .ci/run at commit 367c1da, at the five locked corners, with the shared blocks drawn and extracted and bg_core_trim, bg_trim, bg_curv and bg_divider as schematics. Every row of the specification is judged at the middle code (64). The worst corner is named.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|

@@ -220,7 +220,7 @@ Code k picks tap k of 128, counted from the lowest, and VREF rises with the code
 
 ## Results
 
-Every figure is from the schematics of the four new blocks with the shared blocks extracted, in the signoff run of signoff/armgap_trim.toml in `make test`.
+Every figure is from the schematics of the four new blocks with the shared blocks extracted, in the signoff run of signoff/armgap_trim.toml in the clean-clone run of .ci/run at commit 367c1da.
 
 | Figure | Limit | tt | ss_cold | ff_hot | ff_hot_low | ff_cold_highr |
 |---|---|---|---|---|---|---|
@@ -243,6 +243,6 @@ The settling, peak and power-down figures are those of the first release. The un
 
 | Figures | Run |
 |---|---|
-| Trim transfer, results, spread and samples | `signoff run` of signoff/armgap_trim.toml in `make test` on this revision, new blocks as schematics and shared blocks extracted |
+| Trim transfer, results, spread and samples | `signoff run` of signoff/armgap_trim.toml in the clean-clone run of .ci/run at commit 367c1da, new blocks as schematics and shared blocks extracted |
 | Model figures | `make trim-design` on the fits of the `make crossings` run of revision 4084ebc (doc/model.md) |
 | Step at -40 and 125 C | the single-block runs of the review of the variant as built (doc/design_review.rst) |

@@ -42,14 +42,14 @@ The tap string is 128 unit segments in parallel with the seven segments of the t
 The trim bench (armgap/trim_bench.py, a command bench of signoff/armgap_trim.toml) computes the code at each corner and for each of 30 mismatch samples at tt. Its steps are:
 
 - an operating point at 27 C at codes 0 and 127, and the code nearest the target of 1.2210 V on the line between them, which fails when the target lies outside
-- one more run at that code and the codes beside it, which keeps the nearest to the target
+- one more run at that code and at its neighbour on the side of the target, which keeps the nearer of the two
 - DC sweeps from 25 C up and down every 5 C at a corner, and over 12 temperatures for a sample, each held to a transient wake at the corner's temperature within 1 mV
 
 We set the target from the trim bench's sweeps at the five corners on the previous netlist, as the output at which the worst corner's trimmed tempco is least. The model places the zero-tempco output 8.6 mV lower (doc/model.md).
 
 ## Results
 
-Every figure here comes from `signoff run signoff/armgap_trim.toml` in `make test` (README.md gives every row), with the shared blocks extracted and the new blocks as schematics.
+Every figure here comes from `signoff run signoff/armgap_trim.toml` in `make test`, in the clean-clone run of .ci/run at commit 367c1da (README.md gives every row), with the shared blocks extracted and the new blocks as schematics.
 
 | Corner | Code | VREF at 27 C | Trimmed tempco | Tempco at code 64 | VREF at codes 0 and 127 | Step |
 |---|---|---|---|---|---|---|
@@ -69,4 +69,23 @@ The end codes are judged at tt, ss_cold and ff_hot_low in CI, and `make trim-cod
 
 ## Run time
 
-RUNTIME
+Both macros' configurations run in full in CI. The table gives the CPU minutes by configuration, and by bench for armgap_trim, from `make run-time` on the run folders of two clean-clone runs of .ci/run on this machine: the first of the variant's netlist (commit 6b77c8b) for every configuration but armgap_trim, and the second (commit 367c1da) for armgap_trim, with its shorter wake and sweeps. Each run is one ngspice process on one thread, timed from its first file to its last, so runs that share the machine read longer than they would alone.
+
+| Configuration | Bench | Runs | CPU minutes |
+|---|---|---|---|
+| armgap | faults | 5 | 20.5 |
+| armgap | wake | 35 | 18.1 |
+| armgap | tempco | 5 | 11.8 |
+| armgap | model | 5 | 11.0 |
+| armgap | the other six | 30 | 5.4 |
+| armgap_sense | wake | 30 | 3.8 |
+| armgap_macro | wake and extraction | 7 | 4.0 |
+| the other six block configurations | | 36 | 4.2 |
+| armgap_trim | trim | 35 | 39.3 |
+| armgap_trim | wake | 41 | 21.3 |
+| armgap_trim | faults | 5 | 5.2 |
+| armgap_trim | tempco | 5 | 3.6 |
+| armgap_trim | loop_buffer, ramp, loop_core, psrr, slow_ramp | 31 | 9.3 |
+| every configuration | | | about 158 |
+
+The first run took 29 minutes (signoff stage 27.8 minutes), over the 25 minutes that CI is allowed, and the budget stays in signoff/pending. Its fault seven_q2_units did not run, because its patch no longer applied (doc/failures.md), so a full run takes longer still. We have since set the trim codes by altering the pin sources in place, because alterparam needs a reset that parses the whole netlist again, which cost more than the operating points themselves, and the model bench of armgap alters its supply in place for the same reason. The configurations run side by side, armgap with the most cores, because signoff runs the faults of a configuration one at a time, and armgap's two (tempco and the model bench, each at five corners) form the longest chain.
