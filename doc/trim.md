@@ -69,23 +69,20 @@ The end codes are judged at tt, ss_cold and ff_hot_low in CI, and `make trim-cod
 
 ## Run time
 
-Both macros' configurations run in full in CI. The table gives the CPU minutes by configuration, and by bench for armgap_trim, from `make run-time` on the run folders of two clean-clone runs of .ci/run on this machine: the first of the variant's netlist (commit 6b77c8b) for every configuration but armgap_trim, and the second (commit 367c1da) for armgap_trim, with its shorter wake and sweeps. Each run is one ngspice process on one thread, timed from its first file to its last, so runs that share the machine read longer than they would alone.
+Both macros' configurations run in full in CI. The clean-clone run of .ci/run at commit c46c12e took 24.4 minutes on this machine (setup 40 s, pytest 23 s, sign-off of every configuration 1400 s), within the 25 minutes that CI is allowed. Every configuration of armgap ended SIGNOFF PASS, both faults of armgap included, and signoff/armgap_trim.toml SIGNOFF OPEN with its model row alone open. The table gives the CPU minutes of that run by configuration and bench, from `make run-time`, which the CI log prints. Each run is one ngspice process on one thread, timed from its first file to its last, so runs that share the machine read longer than they would alone.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| armgap | faults | 5 | 20.5 |
-| armgap | wake | 35 | 18.1 |
-| armgap | tempco | 5 | 11.8 |
-| armgap | model | 5 | 11.0 |
-| armgap | the other six | 30 | 5.4 |
-| armgap_sense | wake | 30 | 3.8 |
-| armgap_macro | wake and extraction | 7 | 4.0 |
-| the other six block configurations | | 36 | 4.2 |
-| armgap_trim | trim | 35 | 39.3 |
-| armgap_trim | wake | 41 | 21.3 |
-| armgap_trim | faults | 5 | 5.2 |
-| armgap_trim | tempco | 5 | 3.6 |
-| armgap_trim | loop_buffer, ramp, loop_core, psrr, slow_ramp | 31 | 9.3 |
-| every configuration | | | about 158 |
+| armgap | wake | 35 | 24.0 |
+| armgap | faults | 10 | 23.4 |
+| armgap | model | 5 | 16.9 |
+| armgap | tempco | 5 | 16.3 |
+| armgap | all | 92 | 87.1 |
+| armgap_trim | trim | 35 | 44.8 |
+| armgap_trim | wake | 41 | 26.1 |
+| armgap_trim | tempco | 5 | 6.2 |
+| armgap_trim | faults | 5 | 3.3 |
+| armgap_trim | all | 123 | 89.8 |
+| every configuration | all | | 205.2 |
 
-The first run took 29 minutes (signoff stage 27.8 minutes), over the 25 minutes that CI is allowed, and the budget stays in signoff/pending. Its fault seven_q2_units did not run, because its patch no longer applied (doc/failures.md), so a full run takes longer still. We have since set the trim codes by altering the pin sources in place, because alterparam needs a reset that parses the whole netlist again, which cost more than the operating points themselves, and the model bench of armgap alters its supply in place for the same reason. The configurations run side by side, armgap with the most cores, because signoff runs the faults of a configuration one at a time, and armgap's two (tempco and the model bench, each at five corners) form the longest chain.
+The first clean-clone run of the variant took 29 minutes, with one of armgap's faults failing at once because its patch no longer applied (doc/failures.md). We then set the trim codes by altering the pin sources in place, because alterparam needs a reset that parses the whole netlist again, which cost more than the operating points themselves, and the model bench of armgap alters its supply in place for the same reason, with the same figures. The configurations run side by side, armgap with the most cores, because signoff runs the faults of a configuration one at a time, and armgap's two (tempco and the model bench, each at five corners) form the longest chain.
