@@ -6,7 +6,7 @@ CORNER ?= tt
 CORNERS := tt,ss_cold,ff_hot,ff_hot_low,ff_cold_highr
 comma := ,
 
-.PHONY: setup tables sizes wake model derivation trim-design trim-codes plots margins area spread-groups spread-long crossings layout macro layout-plot test signoff run-time pending clean
+.PHONY: setup tables sizes wake model derivation trim-design trim-codes datasheet-trim plots margins area spread-groups spread-long crossings layout macro layout-plot test signoff run-time pending clean
 
 # SET-UP
 setup: $(VENV)/done
@@ -54,6 +54,22 @@ trim-codes: setup layout
 # DATASHEET PLOTS
 # The run folder is cleared first, so that no file of an earlier run reaches the plots. signoff run
 # judges each row at its own corners, so the target fails only when a bench fails or a row is missed.
+# The datasheet of armgap_trim, from the extracted macro: the trim bench at every corner and over
+# 30 samples, the transfer of every code, a code change, rejection and wake.
+DATASHEET_TRIM := build/datasheet_trim
+DATASHEET_TRIM_CONFIG := benches/trim/armgap_trim_datasheet.toml
+
+datasheet-trim: setup macro
+	rm -rf $(DATASHEET_TRIM)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(DATASHEET_TRIM_CONFIG) trim wake psrr \
+	  --corner $(CORNERS) --samples 0 -j 6 --out $(DATASHEET_TRIM)/corners
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(DATASHEET_TRIM_CONFIG) transfer code_step \
+	  --corner tt --samples 0 -j 2 --out $(DATASHEET_TRIM)/typical
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(DATASHEET_TRIM_CONFIG) trim \
+	  --corner tt --samples 30 -j 6 --out $(DATASHEET_TRIM)/samples
+	$(VENV_PYTHON) -m armgap.trim_plots $(DATASHEET_TRIM)/corners/spec $(DATASHEET_TRIM)/typical/spec \
+	  $(DATASHEET_TRIM)/samples/spec doc
+
 plots: setup layout
 	rm -rf build/plots
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/armgap.toml --only spec -j 3 --out build/plots
@@ -89,7 +105,7 @@ crossings: setup layout
 	  --corner ss_cold_lowr,ss_hot_low,tt_hot_low --samples 0 -j 3 --out build/crossings_margins
 
 # LAYOUT
-BLOCKS := bg_core bg_mirror bg_sense bg_amp bg_buffer bg_startup bg_pdctl
+BLOCKS := bg_core bg_mirror bg_sense bg_amp bg_buffer bg_startup bg_pdctl bg_core_trim bg_trim bg_curv bg_divider
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: setup
@@ -97,10 +113,12 @@ layout: setup
 
 # The LEF comes from Magic's writer, read from the GDS that the script has just written.
 macro: layout
-	$(VENV_PYTHON) layout/armgap.py --blocks build/layout --out build/macro
-	GDS=build/macro/armgap.gds CELL=armgap LEF=build/macro/armgap.lef \
-	  magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lef.tcl > build/macro/lef.log 2>&1
-	grep -q "^END armgap" build/macro/armgap.lef
+	for macro in armgap armgap_trim; do \
+	  $(VENV_PYTHON) layout/armgap.py --macro $$macro --blocks build/layout --out build/macro || exit 1; \
+	  GDS=build/macro/$$macro.gds CELL=$$macro LEF=build/macro/$$macro.lef \
+	    magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lef.tcl > build/macro/$$macro.lef.log 2>&1 || exit 1; \
+	  grep -q "^END $$macro" build/macro/$$macro.lef || exit 1; \
+	done
 
 # The plot needs the klayout module, which the EDA Python has and the venv does not.
 layout-plot: macro
@@ -109,6 +127,7 @@ layout-plot: macro
 	  $(or $(PYTHON_EXE),$(PYTHON)) layout/plot.py build/layout/$$block.gds doc/$${block}_layout.png --width 900 || exit 1; \
 	done
 	$(or $(PYTHON_EXE),$(PYTHON)) layout/plot.py build/macro/armgap.gds doc/armgap_layout.png --width 1200
+	$(or $(PYTHON_EXE),$(PYTHON)) layout/plot.py build/macro/armgap_trim.gds doc/armgap_trim_layout.png --width 1400
 
 # TESTS AND SIGN-OFF
 # Each stage prints its own time, so that a slow stage shows in the CI log.

@@ -254,16 +254,18 @@ class Branch:
         VbeP = Vbe(p I1 + Ic)
         IX   = (VbeP + n VT ln((p I1 / Wp) / (IX / W1))) / RX
         VbeC = Vbe(c IX)
-        Ic   = (VbeC + n VT ln((c IX / Wc) / (Ic / W2)) - VbeP) / RC
+        Ic   = (VbeC + n VT ln((c IX / Wc) / (Ic / W2)) + Vf - VbeP) / RC
 
-    With n = 0 the followers are ideal, and the model states what the pnps and
-    resistors alone give."""
+    Vf is what the second pair adds beyond its density term (body and drain effects),
+    flat in temperature. With n = 0 and Vf = 0 the followers are ideal, and the model
+    states what the pnps and resistors alone give."""
     copy: float                 # p
     rx: Resistor
     rc: Resistor
     ctat_copy: float = 1.0      # c
     slope: float = 0.0          # n
     widths: tuple = (1.0, 1.0, 1.0, 1.0)  # Wp, W1, Wc, W2 of MNp, MN1, MNc, MN2, um
+    follower_v: float = 0.0     # Vf
 
     def _ctat(self, vbe_p, ip, celsius):
         """IX, by fixed-point steps. The follower term moves IX by well under a tenth
@@ -274,7 +276,9 @@ class Branch:
         current = vbe_p / rx
         for _ in range(NEWTON_STEPS):
             offset = self.slope * vt * np.log((ip / width_p) / (current / width_1)) if self.slope else 0.0
-            current = (vbe_p + offset) / rx
+            current, last = (vbe_p + offset) / rx, current
+            if np.all(np.abs(current - last) <= 1e-9 * np.abs(current)):
+                break
         return current
 
     def solve(self, pnp, i1, celsius):
@@ -291,12 +295,14 @@ class Branch:
             vbe_c = pnp.vbe(ictat, celsius)
             offset = (self.slope * vt * np.log((ictat / width_c) / (np.maximum(current, 1e-15) / width_2))
                       if self.slope else 0.0)
-            return current - (vbe_c + offset - vbe_p) / rc, vbe_p, vbe_c
+            return current - (vbe_c + offset + self.follower_v - vbe_p) / rc, vbe_p, vbe_c
 
         current = np.full_like(i1, 0.1e-6)
         step = 1e-11
         for _ in range(NEWTON_STEPS):
             here = error(current)[0]
+            if np.all(np.abs(here) < 1e-14):
+                break
             slope = (error(current + step)[0] - here) / step
             current = np.maximum(current - here / slope, 1e-12)
         residual, vbe_p, vbe_c = error(current)
@@ -338,24 +344,29 @@ class TrimCore:
     gain: float                 # G, from bg_divider
     taps: int = TAPS
     r4_tc_extra: float = 0.0    # the alternative: R4 that many per C above R3
+    string: Resistor | None = None  # Rs as measured, else taps segments
 
     def _r4(self, count, celsius):
         value = self.segment.at(celsius) * count
         return value * (1.0 + self.r4_tc_extra * (np.asarray(celsius, dtype=float) - REFERENCE_C))
 
+    def levels(self, i1, ic, celsius, legs):
+        """VRT and VR for a leg 1 current and a branch current."""
+        i3 = legs.leg3 * i1
+        if np.any(ic >= i3):
+            raise ArithmeticError("the branch takes all of leg 3")
+        string = self.string.at(celsius) if self.string is not None else self.segment.at(celsius) * self.taps
+        top = self._r4(self.top, celsius)
+        vrt = self.core.pnp.vbe(i3 - ic, celsius) + (i3 - ic) * self._r4(self.bottom, celsius)
+        return vrt, vrt + i3 * top * string / (top + string)
+
     def nodes(self, celsius, legs):
         """I1, Ic, VRT and VR at each temperature."""
         celsius = np.atleast_1d(np.asarray(celsius, dtype=float))
         i1 = branch_currents(self.core, tuple(celsius), legs)
-        i3 = legs.leg3 * i1
         ic = (self.branch.solve(self.core.pnp, i1, celsius)[0] if self.branch is not None
               else np.zeros_like(i1))
-        if np.any(ic >= i3):
-            raise ArithmeticError("the branch takes all of leg 3")
-        string = self.segment.at(celsius) * self.taps
-        top = self._r4(self.top, celsius)
-        vrt = self.core.pnp.vbe(i3 - ic, celsius) + (i3 - ic) * self._r4(self.bottom, celsius)
-        vr = vrt + i3 * top * string / (top + string)
+        vrt, vr = self.levels(i1, ic, celsius, legs)
         return i1, ic, vrt, vr
 
     def tap(self, code, celsius, legs):
@@ -434,3 +445,16 @@ def flat_share(gm_over_id_ratio, temperature_ratio):
 
 def trimmed_tempco_sigma(offsets, vref):
     return float(np.sqrt(sum(offset.tempco_ppm(vref) ** 2 for offset in offsets)))
+
+
+def trimmed_tempco_draws(temperatures, curve, offsets, count, seed):
+    """Box tempco of a trimmed curve under count draws of the offsets. Each group's
+    flat share f e stays after the trim as the slope f e (T - T0) / T0."""
+    generator = np.random.default_rng(seed)
+    temperatures = np.asarray(temperatures, dtype=float)
+    slope = (temperatures - REFERENCE_C) / kelvin(REFERENCE_C)
+    values = []
+    for _ in range(count):
+        error = sum(offset.flat_share * offset.sigma_v * generator.standard_normal() for offset in offsets)
+        values.append(measure.box_tempco(temperatures, curve + error * slope))
+    return np.array(values)

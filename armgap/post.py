@@ -156,6 +156,29 @@ def pulse():
     return [("settle_us", settle * 1e6), ("peak_pct", peak), ("dip_pct", dip), ("pg_min_v", pg.min())]
 
 
+def code_step():
+    """code_step.raw (transient): time, vref, trim. The settling of each change of the code,
+    to 0.5 % of the change, and the peak beyond the new level in percent of the change."""
+    plot = load("code_step.raw")
+    time, vref, trim = plot.real("time"), plot.real("vref"), plot.real("trim")
+    rising = measure.crossings(time, trim, 0.5 * trim.max(), +1)
+    falling = measure.crossings(time, trim, 0.5 * trim.max(), -1)
+    if len(rising) != 1 or len(falling) != 1:
+        raise MeasurementError("code_step: the code does not step up once and back once")
+    figures = []
+    for name, edge, end in (("up", rising[0], falling[0]), ("down", falling[0], time[-1])):
+        before = measure.value_at(time, vref, edge)
+        final = measure.value_at(time, vref, end)
+        change = abs(final - before)
+        band = 0.005 * change / abs(final)
+        settle = measure.settling_time(time, vref, edge, end, VREF_WINDOW, band=band)
+        inside = (time > edge) & (time <= end)
+        beyond = (vref[inside] - final) * np.sign(final - before)
+        figures += [(f"settle_{name}_us", settle * 1e6), (f"peak_{name}_pct", max(beyond.max(), 0.0) / change * 100),
+                    (f"step_{name}_mv", change * 1e3)]
+    return figures
+
+
 def ramp():
     """ramp.raw (transient): time, vref, vdd, pg."""
     plot = load("ramp.raw")
@@ -303,6 +326,7 @@ BENCHES = {
     "dropout": dropout,
     "loop": loop,
     "tempco_sweep": tempco_sweep,
+    "code_step": code_step,
 }
 
 

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -73,10 +74,16 @@ def set_code(code, vdd):
     return [f"alter vtrim{bit} dc = {level:g}" for bit, level in enumerate(levels(code, vdd))]
 
 
+def holds_macro(netlist):
+    """True when the netlist is the extracted macro, which then stands in for the schematic levels."""
+    return re.search(r"^\.subckt\s+armgap_trim\s", Path(netlist).read_text(), flags=re.M | re.I) is not None
+
+
 def deck(setting, title, code, steps):
     pins = " ".join(f"trim{bit}" for bit in range(BITS))
     lines = [f"trim bench: {title}", f".include {setting.header}", f".include {setting.netlist}"]
-    lines += [f".include {setting.root / name}" for name in MACRO]
+    if not holds_macro(setting.netlist):
+        lines += [f".include {setting.root / name}" for name in MACRO]
     lines += ["vsup vdd 0 {vdd}",
               "* The transient starts in power-down, and an operating point takes the dc value, awake.",
               "vpd pdin 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)",
@@ -177,22 +184,35 @@ def neighbour(code, low, step, target=TARGET_V):
     return beside
 
 
-def run(setting):
+@dataclass
+class Trim:
+    code: int                  # the trimmed code
+    computed_code: int         # the code from the line through the end codes
+    values: dict               # VREF at 27 C by code
+    step: float                # VREF a code, V
+
+
+def trim(setting):
     ends = operating_points(setting, "ends", [0, CODES - 1])
     code, step = nearest_code(ends[0], ends[CODES - 1])
 
     # One more run confirms the computed code against its neighbour on the side of the target.
     values = operating_points(setting, "confirm", sorted({code, neighbour(code, ends[0], step)}))
     final = min(values, key=lambda key: abs(values[key] - TARGET_V))
+    return Trim(final, code, {**ends, **values}, step)
 
+
+def run(setting):
+    result = trim(setting)
+    final, values, step = result.code, result.values, result.step
     temperature, vref, gap = sweep(setting, final)
     return [("code", final),
-            ("computed_code", code),
+            ("computed_code", result.computed_code),
             ("vref_v", values[final]),
             ("error_steps", abs(values[final] - TARGET_V) / step),
             ("step_mv", step * 1e3),
-            ("vref_code0_v", ends[0]),
-            ("vref_code127_v", ends[CODES - 1]),
+            ("vref_code0_v", values[0]),
+            ("vref_code127_v", values[CODES - 1]),
             ("tempco_ppm", measure.box_tempco(temperature, vref, SPAN)),
             ("sweep_minus_wake_uv", gap * 1e6),
             ("temperatures", len(temperature))]

@@ -112,12 +112,16 @@ def corner_row(folder):
     }, trim_core
 
 
-def budget(gain, vref):
+def offset_groups():
     temperature_ratio = (125.0 + 273.15) / (REFERENCE_C + 273.15)
     gm_ratio = MAIN_GM_OVER_ID[1] / MAIN_GM_OVER_ID[0] * temperature_ratio
-    offsets = [model.Offset("mirror legs", MIRROR_SIGMA_V, model.flat_share(gm_ratio, temperature_ratio)),
-               model.Offset("sense pair", SENSE_SIGMA_V, 1.0),
-               model.Offset("buffer", BUFFER_SIGMA_V, 1.0)]
+    return [model.Offset("mirror legs", MIRROR_SIGMA_V, model.flat_share(gm_ratio, temperature_ratio)),
+            model.Offset("sense pair", SENSE_SIGMA_V, 1.0),
+            model.Offset("buffer", BUFFER_SIGMA_V, 1.0)]
+
+
+def budget(gain, vref):
+    offsets = offset_groups()
     rows = [(offset.name, f"{offset.sigma_v * 1e3:.2f} mV", f"{offset.flat_share * 100:.0f} %",
              f"{offset.tempco_ppm(vref):.1f} ppm/C") for offset in offsets]
     rows.append(("root sum of squares", "", "", f"{model.trimmed_tempco_sigma(offsets, vref):.1f} ppm/C"))

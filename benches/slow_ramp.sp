@@ -22,7 +22,7 @@ rload vref 0 100k
 .save v(vref) v(vdd)
 
 * Gear integration, because trapezoidal ringing on the supply current swamps the power-down reading.
-.option method=gear
+.option method=gear klu
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ armgap wake from power-down, two releases
 
 * SUPPLY AND PD
 vsup vdd 0 {vdd}
-vpd pdin 0 pwl(0 {vdd} 20u {vdd} 20.01u 0 60u 0 60.01u {vdd} 80u {vdd} 80.01u 0)
+vpd pdin 0 pwl(0 {vdd} 8u {vdd} 8.01u 0 27u 0 27.01u {vdd} 33u {vdd} 33.01u 0)
 rpd pdin pd 1k
 
 * MACRO AND LOAD
@@ -23,11 +23,12 @@ rload load 0 100k
 .save v(vref) v(pd) v(vdd) i(vsup) i(vload) v(xdut.pg) v(xdut.xopen.xbuffer.d1) v(xdut.xopen.xbuffer.tail)
 
 * Gear integration, because trapezoidal ringing on the supply current swamps the power-down reading.
-.option method=gear
+* KLU takes a fifth off the time of a step.
+.option method=gear klu
 
 .control
 set num_threads=1
-tran 10n 120u
+tran 10n 52u
 let vref = v(vref)
 let pd = v(pd)
 let vdd = v(vdd)

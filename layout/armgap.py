@@ -8,19 +8,36 @@ from drawing import MET1, MET2, MET3, MET4, MET1_LABEL, MET2_LABEL, MET4_LABEL, 
 
 # PLACEMENT
 # Two rows of blocks face a channel of met4 trunks, one a net. Each port drops to its trunk on met3.
-TOP_ROW = ["bg_mirror", "bg_buffer", "bg_startup", "bg_pdctl"]
-BOTTOM_ROW = ["bg_sense", "bg_core", "bg_amp"]
+# A block's port takes the macro net of its own name unless renamed, as in the macro's open netlist.
+# TRIM0 to TRIM6 run beside PD, so their pins lie beside it at the edge.
+MACROS = {
+    "armgap": {
+        "top": ["bg_mirror", "bg_buffer", "bg_startup", "bg_pdctl"],
+        "bottom": ["bg_sense", "bg_core", "bg_amp"],
+        "renamed": {
+            "bg_amp": {"PG_AMP": "PG"},
+            "bg_buffer": {"INP": "VR", "INN": "VREF", "OUT": "VREF", "PD": "PDI"},
+        },
+        "pins": ["VDD", "VSS", "PD", "VREF"],
+        "trunks": ["VSS", "PD", "PDI", "PDB", "VM", "PG", "NB", "D1", "D2", "S", "VA", "VB", "VR", "IB", "VREF",
+                   "VDD"],
+        "open": [],
+    },
+    "armgap_trim": {
+        "top": ["bg_mirror", "bg_buffer", "bg_startup", "bg_pdctl", "bg_trim"],
+        "bottom": ["bg_sense", "bg_core_trim", "bg_amp", "bg_curv", "bg_divider"],
+        "renamed": {
+            "bg_amp": {"PG_AMP": "PG"},
+            "bg_buffer": {"INP": "VT", "INN": "FB", "OUT": "VREF", "PD": "PDI"},
+        },
+        "pins": ["VDD", "VSS", "PD", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5", "TRIM6", "VREF"],
+        "trunks": ["VSS", "TRIM6", "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "PD", "PDI", "PDB", "VM",
+                   "PG", "NB", "D1", "D2", "S", "VA", "VB", "VR", "VRT", "VT", "FB", "IB", "VREF", "VDD"],
+        "open": ["E3"],  # the core's probe of Q3, which no other block takes
+    },
+}
 GAP = 12.0  # between blocks, and from a row to the channel
 EDGE = 6.0  # pins side of the macro
-
-# NETS
-# A block's port takes the macro net of its own name unless listed here, as in armgap_open.
-RENAMED = {
-    "bg_amp": {"PG_AMP": "PG"},
-    "bg_buffer": {"INP": "VR", "INN": "VREF", "OUT": "VREF", "PD": "PDI"},
-}
-PINS = ["VDD", "VSS", "PD", "VREF"]
-TRUNKS = ["VSS", "PD", "PDI", "PDB", "VM", "PG", "NB", "D1", "D2", "S", "VA", "VB", "VR", "IB", "VREF", "VDD"]
 TRUNK_WIDTH = {"VDD": 3.0, "VSS": 3.0}
 TRACK = 0.6
 TRACK_SPACE = 0.6
@@ -44,13 +61,14 @@ class Drawing(drawing.Drawing):
 class Block:
     """A drawn block placed in the macro, with its ports in macro coordinates."""
 
-    def __init__(self, library, name, gds):
+    def __init__(self, library, name, gds, renamed):
         source = gdstk.read_gds(str(gds))
         for cell in source.cells:
             if cell.name not in {existing.name for existing in library.cells}:
                 library.add(cell)
         self.cell = next(cell for cell in library.cells if cell.name == name)
         self.name = name
+        self.renamed = renamed
         (self.x0, self.y0), (self.x1, self.y1) = self.cell.bounding_box()
         self.origin = (0.0, 0.0)
         self.merged = {}
@@ -70,7 +88,7 @@ class Block:
 
     def ports(self):
         dx, dy = self.origin
-        renamed = RENAMED.get(self.name, {})
+        renamed = self.renamed.get(self.name, {})
         for label in self.cell.labels:
             layer = {MET1_LABEL: MET1, MET2_LABEL: MET2}.get((label.layer, label.texttype))
             if layer is not None:
@@ -116,22 +134,25 @@ def drop_point(block, layer, point, channel_y, taken):
 
 
 # TOP CELL
-def build(path, blocks_folder):
-    library = gdstk.Library("armgap", unit=1e-6, precision=1e-9)
-    top = library.new_cell("armgap")
+def build(path, blocks_folder, name):
+    plan = MACROS[name]
+    top_row, bottom_row, trunks, pins = plan["top"], plan["bottom"], plan["trunks"], plan["pins"]
+    library = gdstk.Library(name, unit=1e-6, precision=1e-9)
+    top = library.new_cell(name)
     draw = Drawing(top)
-    blocks = {name: Block(library, name, blocks_folder / f"{name}.gds") for name in TOP_ROW + BOTTOM_ROW}
+    blocks = {block: Block(library, block, blocks_folder / f"{block}.gds", plan["renamed"])
+              for block in top_row + bottom_row}
 
     # ROWS AND CHANNEL
-    heights = [TRUNK_WIDTH.get(net, TRACK) for net in TRUNKS]
-    channel = sum(heights) + TRACK_SPACE * (len(TRUNKS) + 1)
-    bottom_height = max(blocks[name].y1 - blocks[name].y0 for name in BOTTOM_ROW)
+    heights = [TRUNK_WIDTH.get(net, TRACK) for net in trunks]
+    channel = sum(heights) + TRACK_SPACE * (len(trunks) + 1)
+    bottom_height = max(blocks[block].y1 - blocks[block].y0 for block in bottom_row)
     channel_bottom = bottom_height + GAP
     channel_top = channel_bottom + channel
-    for row, bottom in ((BOTTOM_ROW, None), (TOP_ROW, channel_top + GAP)):
+    for row, bottom in ((bottom_row, None), (top_row, channel_top + GAP)):
         x = EDGE + GAP
-        for name in row:
-            block = blocks[name]
+        for block_name in row:
+            block = blocks[block_name]
             height = block.y1 - block.y0
             block.place(x, bottom if bottom is not None else bottom_height - height)
             top.add(gdstk.Reference(block.cell, block.origin))
@@ -139,16 +160,18 @@ def build(path, blocks_folder):
 
     trunk_y = {}
     y = channel_bottom + TRACK_SPACE
-    for net, height in zip(TRUNKS, heights):
+    for net, height in zip(trunks, heights):
         trunk_y[net] = y + height / 2
         y += height + TRACK_SPACE
 
     # DROPS
     taken = []
-    reach = {net: [] for net in TRUNKS}
-    for name in BOTTOM_ROW + TOP_ROW:
-        block = blocks[name]
+    reach = {net: [] for net in trunks}
+    for block_name in bottom_row + top_row:
+        block = blocks[block_name]
         for _, net, layer, point in block.ports():
+            if net in plan["open"]:
+                continue
             x = drop_point(block, layer, point, trunk_y[net], taken)
             y = point[1]
             if layer == MET1:
@@ -159,12 +182,12 @@ def build(path, blocks_folder):
             reach[net].append(x)
 
     # TRUNKS AND PINS
-    for net in TRUNKS:
+    for net in trunks:
         half = TRUNK_WIDTH.get(net, TRACK) / 2
-        left = 0.0 if net in PINS else min(reach[net]) - 1.0
+        left = 0.0 if net in pins else min(reach[net]) - 1.0
         right = max(reach[net]) + 1.0
         draw.box(MET4, left, trunk_y[net] - half, right, trunk_y[net] + half)
-        if net in PINS:
+        if net in pins:
             draw.box(MET4_PIN, 0.0, trunk_y[net] - half, 2 * half, trunk_y[net] + half)
             draw.label(MET4_PIN, net, half, trunk_y[net])
         else:
@@ -177,9 +200,10 @@ def build(path, blocks_folder):
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
+    parser.add_argument("--macro", choices=sorted(MACROS), default="armgap")
     parser.add_argument("--blocks", type=Path, default=Path("build/layout"))
     parser.add_argument("--out", type=Path, default=Path("build/macro"))
     arguments = parser.parse_args()
-    cell = build(arguments.out / "armgap.gds", arguments.blocks)
+    cell = build(arguments.out / f"{arguments.macro}.gds", arguments.blocks, arguments.macro)
     (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"armgap {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    print(f"{arguments.macro} {x1 - x0:.2f} x {y1 - y0:.2f} um")

@@ -6,7 +6,14 @@ load $::env(CELL)
 select top cell
 
 # Supplies first, then the signal pins as the datasheet gives them.
-foreach {pin class use} {VDD inout power VSS inout ground PD input signal VREF output signal} {
+set pins {VDD inout power VSS inout ground PD input signal}
+if {$::env(CELL) eq "armgap_trim"} {
+    for {set bit 0} {$bit < 7} {incr bit} {
+        lappend pins TRIM$bit input signal
+    }
+}
+lappend pins VREF output signal
+foreach {pin class use} $pins {
     port $pin class $class
     port $pin use $use
 }

@@ -7,7 +7,7 @@ XQP VSS VSS EP sky130_fd_pr__pnp_05v5_W3p40L3p40 $ carries I1/16 and the branch 
 
 * CTAT CURRENT
 XMN1 DX DP SX SX sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to MNp, puts SX near EP
-XRX SX VSS VSS sky130_fd_pr__res_high_po w=0.35 l=900 $ 0.84 Mohm, VbeP / RX is 0.8 uA at 27 C
+XRX SX VSS VSS sky130_fd_pr__res_high_po w=0.35 l=900 $ 0.9 Mohm, VbeP / RX is 0.7 uA at 27 C
 XMP1 DX DX VM VM sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W/L 2 keeps DX 0.25 V above SX at ss_cold
 
 * CTAT UNIT
@@ -27,11 +27,5 @@ XRC X EP VSS sky130_fd_pr__res_high_po w=1 l=200 $ 65 kohm, sets the factor of t
 * POWER-DOWN
 XMDP DP PDI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ MNp, MN1 off
 XMDC DC PDI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ MNc, MN2 off
-
-* WIRE LOADS
-Cwire_dp DP VSS 10f
-Cwire_dc DC VSS 10f
-Cwire_ep EP VSS 10f
-Cwire_x X VSS 5f
 
 .ends bg_curv

@@ -23,7 +23,4 @@ XRB_14 NB13 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=215
 * The upper arm and the buffer's input make a pole near the buffer's crossover, which this cap cancels.
 XCF VREF FB sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, zero at 0.8 MHz
 
-* WIRE LOADS
-Cwire_fb FB VSS 10f
-
 .ends bg_divider
