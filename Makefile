@@ -6,7 +6,7 @@ CORNER ?= tt
 CORNERS := tt,ss_cold,ff_hot,ff_hot_low,ff_cold_highr
 comma := ,
 
-.PHONY: setup tables sizes wake model derivation trim-design trim-codes datasheet-trim plots margins area spread-groups spread-long crossings layout macro layout-plot test signoff run-time pending clean
+.PHONY: setup tables sizes wake model derivation trim-design trim-codes datasheet-trim plots margins area spread-groups spread-long crossings layout macro antenna layout-plot test signoff run-time pending clean
 
 # SET-UP
 setup: $(VENV)/done
@@ -120,6 +120,24 @@ macro: layout
 	  grep -q "^END $$macro" build/macro/$$macro.lef || exit 1; \
 	done
 
+# Magic's antenna check of each macro, which signoff does not run. It takes about three minutes a
+# macro, so the signoff target runs it beside the configurations.
+ANTENNA_LOGS := build/macro/armgap.antenna.log build/macro/armgap_trim.antenna.log
+
+antenna: macro
+	rm -f $(ANTENNA_LOGS)
+	$(MAKE) --no-print-directory -j 2 $(ANTENNA_LOGS)
+
+build/macro/%.antenna.log: build/macro/%.gds
+	rm -rf build/macro/$*.antenna
+	mkdir -p build/macro/$*.antenna
+	cd build/macro/$*.antenna && GDS=$(CURDIR)/$< CELL=$* \
+	  magic -dnull -noconsole -rcfile $(MAGIC_RC) $(CURDIR)/layout/antenna.tcl > run.log 2>&1
+	grep -q "antennacheck finished" build/macro/$*.antenna/run.log || { echo "$*: antenna check did not finish"; exit 1; }
+	if grep -q "Antenna violation" build/macro/$*.antenna/run.log; then \
+	  grep -A2 "Antenna violation" build/macro/$*.antenna/run.log; echo "$*: antenna violations"; exit 1; fi
+	echo "$*: no antenna violation" > $@
+
 # The plot needs the klayout module, which the EDA Python has and the venv does not.
 layout-plot: macro
 	$(or $(PYTHON_EXE),$(PYTHON)) layout/plot.py build/layout/bg_core.gds doc/bg_core_layout.png
@@ -140,24 +158,34 @@ test: tables
 	@$(call STAGE,run time,$(MAKE) --no-print-directory run-time)
 	@$(call STAGE,pending,$(MAKE) --no-print-directory pending)
 
-# The configurations run three at a time: armgap on five cores, the trimmed variant on four, and
-# the block configurations one after another, since each of them is short. signoff runs the faults
-# of a configuration one at a time, and armgap's two take longest, so armgap starts with the most. Each
-# run writes its own log, and every log is printed in the order of the list once all have ended.
+# The configurations run side by side on about ten processes at the start: the trimmed variant on
+# five, armgap on three, the blocks of the variant one after another on two, and armgap's blocks one
+# after another on one. The two macros hold the most runs and the longest faults, so they start with
+# the most. Each run writes its own log, and every log is printed in the order of the list once all
+# have ended.
 CONFIGS := armgap_trim armgap $(filter-out armgap_trim armgap,$(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))))
+TRIM_BLOCKS := armgap_trim_macro armgap_core_trim armgap_curv armgap_taps armgap_divider
 SIGNOFF_LOGS := build/signoff_logs
-JOBS_armgap_trim := 4
-JOBS_armgap := 5
+JOBS_armgap_trim := 5
+JOBS_armgap := 3
+$(foreach config,$(TRIM_BLOCKS),$(eval JOBS_$(config) := 2))
 
 signoff: setup macro
 	rm -rf $(SIGNOFF_LOGS)
 	mkdir -p $(SIGNOFF_LOGS)
-	status=0; $(MAKE) --no-print-directory -j 3 -k $(SIGNOFF_LOGS)/armgap.log $(SIGNOFF_LOGS)/armgap_trim.log \
-	  $(SIGNOFF_LOGS)/blocks || status=1; \
-	for config in $(CONFIGS); do cat $(SIGNOFF_LOGS)/$$config.log; done; exit $$status
+	rm -f $(ANTENNA_LOGS)
+	status=0; $(MAKE) --no-print-directory -j 6 -k $(SIGNOFF_LOGS)/armgap_trim.log $(SIGNOFF_LOGS)/armgap.log \
+	  $(SIGNOFF_LOGS)/trim_blocks $(SIGNOFF_LOGS)/blocks $(ANTENNA_LOGS) || status=1; \
+	for config in $(CONFIGS); do cat $(SIGNOFF_LOGS)/$$config.log; done; \
+	for log in $(ANTENNA_LOGS); do cat $$log 2>/dev/null || echo "$$log: antenna check failed"; done; exit $$status
+
+$(SIGNOFF_LOGS)/trim_blocks:
+	status=0; for config in $(filter $(TRIM_BLOCKS),$(CONFIGS)); do \
+	  $(MAKE) --no-print-directory $(SIGNOFF_LOGS)/$$config.log || status=1; \
+	done; exit $$status
 
 $(SIGNOFF_LOGS)/blocks:
-	status=0; for config in $(filter-out armgap_trim armgap,$(CONFIGS)); do \
+	status=0; for config in $(filter-out armgap_trim armgap $(TRIM_BLOCKS),$(CONFIGS)); do \
 	  $(MAKE) --no-print-directory $(SIGNOFF_LOGS)/$$config.log || status=1; \
 	done; exit $$status
 

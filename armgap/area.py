@@ -4,7 +4,13 @@ from pathlib import Path
 
 from sizing import netlist as parser
 
-BLOCKS = ["bg_mirror", "bg_sense", "bg_core", "bg_amp", "bg_startup", "bg_buffer", "bg_pdctl"]
+BLOCKS = ["bg_mirror", "bg_sense", "bg_core", "bg_amp", "bg_startup", "bg_buffer", "bg_pdctl",
+          "bg_core_trim", "bg_trim", "bg_curv", "bg_divider"]
+MACROS = {
+    "armgap": ["bg_mirror", "bg_sense", "bg_core", "bg_amp", "bg_startup", "bg_buffer", "bg_pdctl"],
+    "armgap_trim": ["bg_mirror", "bg_sense", "bg_amp", "bg_startup", "bg_buffer", "bg_pdctl", "bg_core_trim",
+                    "bg_trim", "bg_curv", "bg_divider"],
+}
 PNP_CELL_UM = 6.7  # side of the kit's pnp_05v5_W3p40L3p40 cell
 
 
@@ -47,13 +53,12 @@ def main(argv=None):
         return 1
     print("| Block | MOS gates | MIM capacitors | Poly resistors | pnp cells | Total |")
     print("|---|---|---|---|---|---|")
-    total = 0.0
     for block, kinds in areas.items():
-        subtotal = sum(kinds.values())
-        total += subtotal
         cells = " | ".join(f"{kinds[kind]:.0f}" for kind in ("mos", "capacitor", "resistor", "pnp"))
-        print(f"| {block} | {cells} | {subtotal:.0f} |")
-    print(f"| all blocks | | | | | {total:.0f} |")
+        print(f"| {block} | {cells} | {sum(kinds.values()):.0f} |")
+    for macro, blocks in MACROS.items():
+        total = sum(sum(areas[block].values()) for block in blocks)
+        print(f"| blocks of {macro} | | | | | {total:.0f} |")
     return 0
 
 

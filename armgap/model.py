@@ -334,8 +334,11 @@ class TrimCore:
 
         VRT     = Vbe(b I1 - Ic) + (b I1 - Ic) Rb
         VR      = VRT + b I1 (Rt || Rs)
-        tap(k)  = VRT + (k / 128) (VR - VRT)
-        VREF(k) = G (tap(k) + Vbuffer)"""
+        tap(k)  = VRT + (k / 128 + B(T) 4 k (128 - k) / 128^2) (VR - VRT)
+        VREF(k) = G (tap(k) + Vbuffer)
+
+    B(T) is the bow of the string at the middle tap, in parts of VR - VRT, which the
+    leakage of the tree's junctions injects along it and which grows with temperature."""
     core: Core                  # pnp and R3 of the core, R4 unused
     segment: Resistor           # unit segment of R3, R4 and the string
     top: int                    # segments of R4 above VRT
@@ -345,6 +348,7 @@ class TrimCore:
     taps: int = TAPS
     r4_tc_extra: float = 0.0    # the alternative: R4 that many per C above R3
     string: Resistor | None = None  # Rs as measured, else taps segments
+    bow: tuple = ()             # (temperatures, B), as measured, else none
 
     def _r4(self, count, celsius):
         value = self.segment.at(celsius) * count
@@ -369,9 +373,17 @@ class TrimCore:
         vrt, vr = self.levels(i1, ic, celsius, legs)
         return i1, ic, vrt, vr
 
+    def fraction(self, code, celsius):
+        """Share of VR - VRT at tap code."""
+        code = np.asarray(code, dtype=float)
+        share = code / self.taps
+        if self.bow:
+            share = share + np.interp(celsius, *self.bow) * 4.0 * code * (self.taps - code) / self.taps ** 2
+        return share
+
     def tap(self, code, celsius, legs):
         _, _, vrt, vr = self.nodes(celsius, legs)
-        return vrt + np.asarray(code, dtype=float) / self.taps * (vr - vrt)
+        return vrt + self.fraction(code, np.atleast_1d(np.asarray(celsius, dtype=float))) * (vr - vrt)
 
     def vref(self, code, celsius, legs):
         return self.gain * (self.tap(code, celsius, legs) + legs.buffer_offset_v)

@@ -9,6 +9,7 @@ from scipy import optimize
 
 from armgap import measure, model, model_bench, post, rawfile, trim_bench, trim_design
 from armgap.model_bench import BenchError, Setting, control, load, simulate
+from armgap.trim_bench import TARGET_V
 
 CONDITIONS = [-40.0, -25.0, -10.0, 5.0, 20.0, 27.0, 35.0, 50.0, 65.0, 80.0, 95.0, 110.0, 125.0]
 FIT_STEP_C = 5.0
@@ -24,6 +25,9 @@ SAMPLE_DRAWS = 30              # draws of the offsets, as many as the trim bench
 DRAW_SEED = 1
 FOLLOWER_GUESS = (1.3, 0.0)    # n and Vf before the fit
 FOLLOWER_BOUNDS = ([0.5, -0.2], [3.0, 0.2])
+FOLLOWER_RATIO = 1.25          # the two currents of the device run of n
+MISMATCH_COPIES = 24           # copies of bg_curv with the kit's mismatch on
+HOT_C = 125.0                  # the second temperature of the copies
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -72,8 +76,10 @@ def devices(setting):
              *branch_resistors(setting.netlist, "curv_"),
              f"irx 0 curv_sx {RX_CURRENT:.6e}",
              f"irc 0 curv_x {RC_CURRENT:.6e}",
-             "vrc curv_ep 0 0"]
-    saves = model_bench.pnp_saves() + ["v(core_vb) v(core_vr) v(core_vrt) v(core_e3) v(xcore.e2) v(curv_sx) v(curv_x)"]
+             "vrc curv_ep 0 0",
+             *follower_lines()]
+    saves = model_bench.pnp_saves() + ["v(core_vb) v(core_vr) v(core_vrt) v(core_e3) v(xcore.e2) v(curv_sx) v(curv_x)",
+                                       "v(follower_low) v(follower_high)"]
     lines += control(["save " + " ".join(saves), f"dc temp {CONDITIONS[0]} {CONDITIONS[-1]} {FIT_STEP_C}",
                       "write devices.raw"])
     simulate(setting, "devices", lines)
@@ -92,10 +98,26 @@ def devices(setting):
     rx = model.fit_resistor(celsius, plot.real("curv_sx") / RX_CURRENT)
     rc = model.fit_resistor(celsius, plot.real("curv_x") / RC_CURRENT)
     spread = max(float(np.max(np.abs(values / per_segment["bottom"] - 1))) for values in per_segment.values())
+
+    # n of MN2 alone at its own current, from VGS at two currents, at 27 C, printed beside the fit
+    slope = (plot.real("follower_high") - plot.real("follower_low")) / (
+        model.thermal_voltage(celsius) * np.log(FOLLOWER_RATIO))
+    follower_slope = float(np.interp(model.REFERENCE_C, celsius, slope))
     checks = {"fit_vbe_uv": residual * 1e6, "segment_spread_ppm": spread * 1e6,
-              "rx_kohm": rx.ohm * 1e-3, "rc_kohm": rc.ohm * 1e-3}
+              "rx_kohm": rx.ohm * 1e-3, "rc_kohm": rc.ohm * 1e-3, "device_slope": follower_slope}
     core = model.Core(pnp, r3, segment)
-    return core, segment, rx, rc, checks
+    return core, segment, rx, rc, follower_slope, checks
+
+
+def follower_lines():
+    """MN2 as a diode with its body on its source, at its current in the branch and 1.25 times it."""
+    width, length = trim_design.instance(netlist_text("bg_curv"), "XMN2")
+    lines = []
+    for name, current in (("low", RC_CURRENT), ("high", RC_CURRENT * FOLLOWER_RATIO)):
+        lines += [f"xfollower_{name} follower_{name} follower_{name} 0 0 sky130_fd_pr__nfet_01v8_lvt "
+                  f"w={width:g} l={length:g}",
+                  f"ifollower_{name} 0 follower_{name} {current:.6e}"]
+    return lines
 
 
 # TAP STRING
@@ -123,7 +145,10 @@ def string(setting, levels):
     fit = model.fit_resistor(celsius, resistance)
     error = max(float(np.max(np.abs((plot.real(f"vt{code}") - low) / (high - low) * trim_bench.CODES - code)))
                 for code in STRING_CODES)
-    return fit, {"string_kohm": fit.ohm * 1e-3, "tap_error_steps": error}
+    bow = (plot.real(f"vt{MIDDLE_CODE}") - low) / (high - low) - MIDDLE_CODE / trim_bench.CODES
+    checks = {"string_kohm": fit.ohm * 1e-3, "tap_error_steps": error,
+              "bow_hot_steps": float(bow[-1] * trim_bench.CODES)}
+    return fit, (tuple(map(float, celsius)), tuple(map(float, bow))), checks
 
 
 # LEGS, BRANCH AND BUFFER
@@ -135,6 +160,8 @@ class Point:
     branch_a: float = 0.0      # Ic out of VRT
     gain: float = 1.0          # VREF over FB
     leg1_a: float = 0.0
+    vm_v: float = 0.0          # the mirror's supply node
+    pg_v: float = 0.0          # the mirror's gate
 
 
 def held_levels(trim_core, point, branch_a):
@@ -184,7 +211,7 @@ def legs(setting, trim_core, points, name):
                   f"alter isink dc = {i1 * point.legs.master:.6e}",
                   f"dc vofs {model_bench.OFFSET_STEPS[0]} {model_bench.OFFSET_STEPS[-1]} "
                   f"{model_bench.OFFSET_STEPS[1] - model_bench.OFFSET_STEPS[0]}",
-                  f"write {name}_{index}.raw i(vl1) i(vl2) i(vl3) i(vmb) i(vvrt) v(out) v(fb) v(vt)",
+                  f"write {name}_{index}.raw i(vl1) i(vl2) i(vl3) i(vmb) i(vvrt) v(out) v(fb) v(vt) v(vm) v(pg)",
                   "destroy all"]
     simulate(setting, name, lines + control(steps))
 
@@ -203,7 +230,8 @@ def legs(setting, trim_core, points, name):
         forced = point.legs.master * trim_core.core.branch_current(point.celsius, point.legs)
         found = model_bench.ModelLegs(leg2[middle] / leg1[middle], leg3[middle] / leg1[middle], pair_offset,
                                       buffer_offset, master=forced / leg1[middle])
-        measured.append(Point(point.celsius, found, branch_a, float(out / fb), float(leg1[middle])))
+        measured.append(Point(point.celsius, found, branch_a, float(out / fb), float(leg1[middle]),
+                              float(plot.real("vm")[middle]), float(plot.real("pg")[middle])))
     return measured
 
 
@@ -222,7 +250,9 @@ def settle(setting, trim_core, name):
 
 
 def fit_branch(branch, pnp, core, points):
-    """n and Vf of the followers from the branch current at each point."""
+    """n and Vf of the followers from the branch current at each point. The followers sit
+    between weak and moderate inversion, where a diode of MN2 alone gives an n near 1.7 and the
+    branch then misses by 6 %, so both are fitted and stand as the branch's own terms."""
     celsius = np.array([point.celsius for point in points])
     i1 = np.array([core.branch_current(point.celsius, point.legs) for point in points])
     measured = np.array([point.branch_a for point in points])
@@ -237,13 +267,66 @@ def fit_branch(branch, pnp, core, points):
     return fitted, float(np.max(np.abs(np.expm1(error(found.x)))))
 
 
+# MISMATCH OF THE BRANCH
+
+def branch_mismatch(setting, trim_core, points):
+    """Copies of bg_curv with the kit's mismatch on, each at the mirror's supply and gate and
+    with VRT held as the points at 27 C and at HOT_C give them. The spread of Ic gives the
+    branch's group of the offset budget, and the change of each copy's error with temperature
+    its flat share."""
+    chosen = {name: next(point for point in points if point.celsius == celsius)
+              for name, celsius in (("mismatch_middle", model.REFERENCE_C), ("mismatch_hot", HOT_C))}
+    held = {}
+    for name, point in chosen.items():
+        i1 = trim_core.core.branch_current(point.celsius, point.legs)
+        held[name] = (i1, float(trim_core.levels(i1, point.branch_a, point.celsius, point.legs)[0]))
+    lines = ["trim model bench: mismatch of the branch", *setting.includes(),
+             "* Mismatch on, in this deck alone.",
+             ".param MC_MM_SWITCH=1",
+             "vvm vm 0 1.5",
+             "vpg pg 0 1",
+             "vpdi pdi 0 0"]
+    for copy in range(MISMATCH_COPIES):
+        lines += [f"xcurv{copy} vm 0 pg vrt{copy} pdi bg_curv", f"vvrt{copy} vrt{copy} 0 1.1"]
+    saves = " ".join(f"i(vvrt{copy})" for copy in range(MISMATCH_COPIES))
+    named = [f"let copy{copy} = i(vvrt{copy})" for copy in range(MISMATCH_COPIES)]
+    written = " ".join(f"copy{copy}" for copy in range(MISMATCH_COPIES))
+    steps = [f"save {saves}"]
+    for name, point in chosen.items():
+        steps += [f"option temp = {point.celsius}", f"alter vvm dc = {point.vm_v:.6f}", f"alter vpg dc = {point.pg_v:.6f}",
+                  *[f"alter vvrt{copy} dc = {held[name][1]:.6f}" for copy in range(MISMATCH_COPIES)],
+                  "op", *named, f"write {name}.raw {written}"]
+    simulate(setting, "mismatch", lines + control(steps))
+
+    errors = {}
+    for name in chosen:
+        plot = load(setting, f"{name}.raw")
+        currents = np.abs(np.array([float(plot.real(f"copy{copy}")[0]) for copy in range(MISMATCH_COPIES)]))
+        point = chosen[name]
+        i1, vrt = held[name]
+
+        # Ic leaves R4 below VRT, so an error in it moves VREF by G dVRT/dIc.
+        step = 1e-9
+        moved = float(trim_core.levels(i1, point.branch_a + step, point.celsius, point.legs)[0])
+        errors[name] = point.gain * (moved - vrt) / step * (currents - np.mean(currents))
+    middle, hot = errors["mismatch_middle"], errors["mismatch_hot"]
+    if np.std(middle) <= 0:
+        raise BenchError("mismatch.raw: the branch currents show no spread, so the mismatch switch did not act")
+
+    ratio = float(np.polyfit(middle, hot, 1)[0])
+    share = model.flat_share(ratio, model.kelvin(HOT_C) / model.kelvin(model.REFERENCE_C))
+    offset = model.Offset("curvature branch", float(np.std(middle, ddof=1)), abs(float(share)))
+    return offset, {"branch_sigma_mv": offset.sigma_v * 1e3, "branch_hot_ratio": ratio,
+                    "branch_flat_share": offset.flat_share}
+
+
 # MODEL
 
 def model_vref(trim_core, point, code):
     i1 = trim_core.core.branch_current(point.celsius, point.legs)
     ic = trim_core.branch.solve(trim_core.core.pnp, np.array([i1]), np.array([point.celsius]))[0][0]
     vrt, vr = trim_core.levels(i1, ic, point.celsius, point.legs)
-    tap = vrt + code / trim_core.taps * (vr - vrt)
+    tap = vrt + trim_core.fraction(code, point.celsius) * (vr - vrt)
     return float(point.gain * (tap + point.legs.buffer_offset_v))
 
 
@@ -258,7 +341,7 @@ def model_curve(trim_core, points, code, temperatures):
 
 def run(setting):
     figures = []
-    core, segment, rx, rc, checks = devices(setting)
+    core, segment, rx, rc, _, checks = devices(setting)
     figures += list(checks.items())
 
     curv, mirror = netlist_text("bg_curv"), netlist_text("bg_mirror")
@@ -271,9 +354,9 @@ def run(setting):
     gain = (number["upper"] + number["lower"]) / number["lower"]
     trim_core = model.TrimCore(core, segment, number["top"], number["bottom"], branch, gain)
 
-    measured_string, string_checks = string(setting, STRING_LEVELS)
+    measured_string, bow, string_checks = string(setting, STRING_LEVELS)
     figures += list(string_checks.items())
-    trim_core = replace(trim_core, string=measured_string)
+    trim_core = replace(trim_core, string=measured_string, bow=bow)
 
     points, closure = settle(setting, trim_core, "legs")
     figures.append(("leg1_closure_pct", closure * 100))
@@ -309,7 +392,11 @@ def run(setting):
                 ("sweep_minus_wake_uv", gap * 1e6)]
 
     # MISMATCH
-    draws = model.trimmed_tempco_draws(temperature, own, trim_design.offset_groups(), SAMPLE_DRAWS, DRAW_SEED)
+    branch_offset, mismatch_checks = branch_mismatch(setting, trim_core, points)
+    figures += list(mismatch_checks.items())
+    offsets = trim_design.offset_groups() + [branch_offset]
+    figures.append(("offset_tempco_sigma_ppm", model.trimmed_tempco_sigma(offsets, TARGET_V)))
+    draws = model.trimmed_tempco_draws(temperature, own, offsets, SAMPLE_DRAWS, DRAW_SEED)
     figures += [("samples_mean_ppm", float(np.mean(draws))), ("samples_sigma_ppm", float(np.std(draws, ddof=1))),
                 ("samples_worst_ppm", float(np.max(draws)))]
     figures += [("model_minus_circuit_uv", float(value * 1e6)) for value in error]

@@ -9,10 +9,11 @@ from drawing import MET1, MET2, MET3, MET4, MET1_LABEL, MET2_LABEL, MET4_LABEL, 
 # PLACEMENT
 # Two rows of blocks face a channel of met4 trunks, one a net. Each port drops to its trunk on met3.
 # A block's port takes the macro net of its own name unless renamed, as in the macro's open netlist.
-# TRIM0 to TRIM6 run beside PD, so their pins lie beside it at the edge.
+# TRIM0 to TRIM6 run beside PD, so their pins lie beside it at the edge. The blocks that take them come
+# first in the row, next to the pins, because a long trunk that ends on gates alone breaks the antenna ratio.
 MACROS = {
     "armgap": {
-        "top": ["bg_mirror", "bg_buffer", "bg_startup", "bg_pdctl"],
+        "top": ["bg_pdctl", "bg_mirror", "bg_buffer", "bg_startup"],
         "bottom": ["bg_sense", "bg_core", "bg_amp"],
         "renamed": {
             "bg_amp": {"PG_AMP": "PG"},
@@ -24,7 +25,7 @@ MACROS = {
         "open": [],
     },
     "armgap_trim": {
-        "top": ["bg_mirror", "bg_buffer", "bg_startup", "bg_pdctl", "bg_trim"],
+        "top": ["bg_pdctl", "bg_trim", "bg_mirror", "bg_buffer", "bg_startup"],
         "bottom": ["bg_sense", "bg_core_trim", "bg_amp", "bg_curv", "bg_divider"],
         "renamed": {
             "bg_amp": {"PG_AMP": "PG"},

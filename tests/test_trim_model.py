@@ -71,7 +71,7 @@ def test_fit_recovers_the_followers():
     i1 = np.array([CORE.branch_current(celsius, LEGS) for celsius in CELSIUS])
     measured = BRANCH.solve(UNIT, i1, np.array(CELSIUS))[0]
     points = [Point(point.celsius, LEGS, float(value)) for point, value in zip(points, measured)]
-    start = Branch(**{**BRANCH.__dict__, "slope": 1.2, "follower_v": -3e-3})
+    start = Branch(**{**BRANCH.__dict__, "slope": 1.3, "follower_v": 0.0})
     fitted, error = trim_model_bench.fit_branch(start, UNIT, CORE, points)
     assert fitted.slope == pytest.approx(1.1, abs=1e-4)
     assert fitted.follower_v == pytest.approx(-6e-3, abs=1e-6)
@@ -131,3 +131,14 @@ def test_draws_of_a_flat_offset_are_slopes():
     expected = 1e-3 * math.sqrt(2 / math.pi) / (300.15 * 1.2) * 1e6
     assert np.mean(draws) == pytest.approx(expected, rel=0.05)
     assert np.array_equal(draws, model.trimmed_tempco_draws(temperatures, curve, offsets, 2000, 1))
+
+
+# BOW OF THE STRING
+
+def test_bow_is_zero_at_the_ends_and_whole_at_the_middle():
+    trim_core = TrimCore(CORE, SEGMENT, 7, 54, None, 15 / 14, bow=((27.0, 125.0), (0.0, 0.004)))
+    assert trim_core.fraction(0, 125.0) == 0.0
+    assert trim_core.fraction(128, 125.0) == 1.0
+    assert trim_core.fraction(64, 125.0) == pytest.approx(0.5 + 0.004, rel=1e-12)
+    assert trim_core.fraction(32, 76.0) == pytest.approx(0.25 + 0.002 * 0.75, rel=1e-12)
+    assert TrimCore(CORE, SEGMENT, 7, 54, None, 15 / 14).fraction(32, 125.0) == 0.25

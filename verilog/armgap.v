@@ -17,16 +17,19 @@ module armgap #(
 
     real released_at;
     reg running;
+    reg start_up = 1'b0;
 
     initial begin
         running = 1'b0;
         released_at = 0.0;
         VREF = $bitstoreal(64'h7ff8_0000_0000_0000);
+        #0 start_up = 1'b1;
     end
 
     // PD CONTROL
-    // An unknown PD gives an unknown VREF, which a real can only carry as NaN.
-    always @(PD) begin
+    // An unknown PD gives an unknown VREF, which a real can only carry as NaN. PD is read once at
+    // time 0 as well, because a PD that starts low never changes.
+    always @(PD or start_up) begin
         if (PD === 1'b0) begin
             running = 1'b1;
             released_at = $realtime;

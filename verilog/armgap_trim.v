@@ -2,10 +2,10 @@
 `timescale 1ns / 1ps
 
 module armgap_trim #(
-    parameter real VREF_CODE0 = 1.1835,  // V at code 0, tt and 27 C
-    parameter real VREF_CODE127 = 1.2650, // V at code 127, tt and 27 C
-    parameter real WAKE_NS = 12300.0,    // settling to 0.5 % after PD release, tt
-    parameter real MOVE_NS = 2000.0,     // settling to 0.5 % after a code change, tt
+    parameter real VREF_CODE0 = 1.1922,   // V at code 0, tt and 27 C
+    parameter real VREF_CODE127 = 1.2534, // V at code 127, tt and 27 C
+    parameter real WAKE_NS = 6200.0,      // settling to 0.5 % after PD release, tt
+    parameter real MOVE_NS = 2400.0,      // settling to 0.5 % of the change after a code change, tt
     parameter real STEP_NS = 10.0
 ) (
     inout wire VDD,
@@ -32,6 +32,7 @@ module armgap_trim #(
     real moved_at;
     real tau_ns;
     reg running;
+    reg start_up = 1'b0;
 
     function real level(input [6:0] value);
         level = VREF_CODE0 + (VREF_CODE127 - VREF_CODE0) * value / 127.0;
@@ -44,11 +45,13 @@ module armgap_trim #(
         moved_at = 0.0;
         tau_ns = WAKE_NS / LN200;
         VREF = $bitstoreal(NAN_BITS);
+        #0 start_up = 1'b1;
     end
 
     // PD CONTROL
-    // An unknown PD gives an unknown VREF, which a real can only carry as NaN.
-    always @(PD) begin
+    // An unknown PD gives an unknown VREF, which a real can only carry as NaN. PD is read once at
+    // time 0 as well, because a PD that starts low never changes.
+    always @(PD or start_up) begin
         if (PD === 1'b0) begin
             running = 1'b1;
             start = 0.0;

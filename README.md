@@ -115,7 +115,7 @@ make wake    # the wake bench at tt: output voltage, settling time and supply cu
 make test    # the Python tests, signoff on every configuration, then the pending list
 ```
 
-`make wake CORNER=ss_cold` runs another corner. `make layout` draws the seven blocks into build/layout, `make macro` assembles them into build/macro/armgap.gds and writes build/macro/armgap.lef, and `make layout-plot` draws their PNGs in doc/. `make crossings` judges every row at the locked corners and the three crossings of benches/crossings/armgap_crossings.toml (ss_cold_lowr, ss_hot_low, tt_hot_low), and runs the pulse and line benches at the crossings. `make margins` runs the pulse and line benches at the five locked corners, `make spread-long` runs 200 mismatch samples of the wake bench at tt, and `make spread-groups` splits the spread by device group. `make sizes` prints every device size with the figure that set it, from the gm/ID and Vbe tables that `make tables` builds into build/tables. `make model` runs the model bench at the five corners, `make derivation` prints the stable-point table of doc/model.md from it, `make trim-design` prints the design figures of armgap_trim from the same fits, `make trim-codes` runs both end codes of armgap_trim at every corner and its 30 trimmed samples every 5 C, `make run-time` prints the CPU minutes of the last signoff runs by configuration and bench, `make plots` remakes the plots of the datasheet from simulation, and `make area` prints the device area of each block.
+`make wake CORNER=ss_cold` runs another corner. `make layout` draws the eleven blocks of both macros into build/layout, `make macro` assembles them into build/macro/armgap.gds and build/macro/armgap_trim.gds and writes build/macro/armgap.lef and build/macro/armgap_trim.lef, and `make layout-plot` draws their PNGs in doc/. `make crossings` judges every row at the locked corners and the three crossings of benches/crossings/armgap_crossings.toml (ss_cold_lowr, ss_hot_low, tt_hot_low), and runs the pulse and line benches at the crossings. `make margins` runs the pulse and line benches at the five locked corners, `make spread-long` runs 200 mismatch samples of the wake bench at tt, and `make spread-groups` splits the spread by device group. `make sizes` prints every device size with the figure that set it, from the gm/ID and Vbe tables that `make tables` builds into build/tables. `make model` runs the model bench at the five corners, `make derivation` prints the stable-point table of doc/model.md from it, `make trim-design` prints the design figures of armgap_trim from the same fits, `make trim-codes` runs both end codes of armgap_trim at every corner and its 30 trimmed samples every 5 C, `make datasheet-trim` runs the benches of the armgap_trim datasheet on the extracted macro and draws its plots, `make run-time` prints the CPU minutes of the last signoff runs by configuration and bench, `make plots` remakes the plots of the datasheet from simulation, and `make area` prints the device area of each block.
 
 ## Views
 
@@ -124,9 +124,12 @@ make test    # the Python tests, signoff on every configuration, then the pendin
 | GDS of the macro | build/macro/armgap.gds | `make macro`, checked by signoff/armgap_macro.toml (DRC, LVS, extraction) |
 | LEF of the macro | build/macro/armgap.lef | `make macro` (Magic's LEF writer), checked by signoff/armgap_macro.toml |
 | SPICE netlist | spice/armgap.spice, spice/armgap_open.spice and the seven blocks in spice/ | LVS of every block and of the macro in `make test` |
-| SPICE netlist of armgap_trim | spice/armgap_trim.spice, spice/armgap_trim_open.spice and its blocks in spice/ | signoff/armgap_trim.toml in `make test`, on the schematics of its four new blocks |
 | Behavioural Verilog | verilog/armgap.v | tests/test_verilog_view.py in `make test`, an Icarus bench (verilog/armgap_tb.v) against the datasheet's typical output and wake time |
-| Datasheet | doc/datasheet.md | the signoff runs of `make test`, as its last table says |
+| GDS of armgap_trim | build/macro/armgap_trim.gds | `make macro`, checked by signoff/armgap_trim_macro.toml (DRC, LVS, extraction, vref_all on the extracted macro) |
+| LEF of armgap_trim | build/macro/armgap_trim.lef | `make macro`, checked by signoff/armgap_trim_macro.toml |
+| SPICE netlist of armgap_trim | spice/armgap_trim.spice, spice/armgap_trim_open.spice and its ten blocks in spice/ | LVS of every block and of the macro in `make test` |
+| Behavioural Verilog of armgap_trim | verilog/armgap_trim.v | tests/test_verilog_view.py in `make test`, an Icarus bench (verilog/armgap_trim_tb.v) against the datasheet's transfer, wake time and code-change time, which fails on any unknown output |
+| Datasheet | doc/datasheet.md | the signoff runs of `make test` for armgap, and `make datasheet-trim` on the extracted macro for armgap_trim, as its tables of sources say |
 
 The GDS and LEF are built from source and never committed.
 

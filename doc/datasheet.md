@@ -190,11 +190,11 @@ The drawn blocks are 2 to 7 times the area of their devices, because they also h
 | Device area | `make area`, from the netlists in spice/ |
 | Plots | `make plots` on this revision (layout plots `make layout-plot`) |
 
-# armgap_trim (draft)
+# armgap_trim
 
-armgap_trim is the trimmed, curvature-corrected variant of armgap. Its output is trimmed once at 27 C by a 7-bit code on static pins, and a branch cancels most of the curvature of Vbe, so the trimmed output holds a few ppm/C at each corner. Four of its blocks (bg_core_trim, bg_trim, bg_curv, bg_divider) are simulated as schematics and are not drawn yet, so this draft has no layout, pin positions or Verilog view. doc/trim.md describes the circuit.
+armgap_trim is the trimmed, curvature-corrected variant of armgap. Its output is trimmed once at 27 C by a 7-bit code on static pins, and a branch cancels most of the curvature of Vbe, so the trimmed output holds a few ppm/C at each corner. A tap of a 128-segment string across the top section of R4 feeds the buffer, which gains it by 15/14 to VREF. Every block is drawn, and every figure of this part names its source: the extracted macro (`make datasheet-trim`, the benches of benches/trim/armgap_trim_datasheet.toml on the extraction of the whole assembled macro), the extracted blocks (signoff/armgap_trim.toml, every block extracted on its own), or the model. doc/trim.md describes the circuit and its layout.
 
-## Pins
+## Pins of armgap_trim
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -204,45 +204,104 @@ armgap_trim is the trimmed, curvature-corrected variant of armgap. Its output is
 | TRIM0 to TRIM6 | digital inputs | trim code, TRIM0 the least significant bit, held static by the host at the rails |
 | VREF | analog output | trimmed reference, for up to 5 pF in parallel with 100 kohm |
 
-The trim pins drive only gates and draw no static current. The code is kept by the host through power-down, because the macro holds no register.
+The trim pins drive only gates and draw no static current. The code is kept by the host through power-down, because the macro holds no register. Every pin is a met4 rectangle that starts at the left edge of the macro, as build/macro/armgap_trim.lef gives it (`make macro`). The macro measures 1062.20 by 338.92 um, with its origin at the lower left corner.
+
+| Pin | Layer | x | y |
+|---|---|---|---|
+| VSS | met4 | 0 | 116.69 to 119.69 um |
+| TRIM6 | met4 | 0 | 120.29 to 120.89 um |
+| TRIM5 | met4 | 0 | 121.49 to 122.09 um |
+| TRIM4 | met4 | 0 | 122.69 to 123.29 um |
+| TRIM3 | met4 | 0 | 123.89 to 124.49 um |
+| TRIM2 | met4 | 0 | 125.09 to 125.69 um |
+| TRIM1 | met4 | 0 | 126.29 to 126.89 um |
+| TRIM0 | met4 | 0 | 127.49 to 128.09 um |
+| PD | met4 | 0 | 128.69 to 129.29 um |
+| VREF | met4 | 0 | 147.89 to 148.49 um |
+| VDD | met4 | 0 | 149.09 to 152.09 um |
+
+A behavioural Verilog view is in verilog/armgap_trim.v. VREF is a real that follows PD and the code with the transfer, the wake time and the code-change time of the extracted macro at tt (tables below), 0 V in power-down, and unknown (NaN) while PD or a trim pin is unknown.
 
 ## Trim transfer
 
-Code k picks tap k of 128, counted from the lowest, and VREF rises with the code in steps of 0.482 mV at 27 C. The step is a fixed fraction of a PTAT voltage, so it grows with temperature (about 0.38 mV at -40 C and 0.64 mV at 125 C). The code that puts VREF at 27 C nearest the target of 1.2210 V flattens the output against temperature, and the trim bench computes it from VREF at codes 0 and 127.
+Code k picks tap k of 128, counted from the lowest, and VREF rises with the code. The table gives the extracted macro at tt and 27 C, one operating point a code (the transfer bench).
 
-| Corner | VREF at code 0 | VREF at code 127 | Code for 1.2210 V | VREF at that code |
-|---|---|---|---|---|
-| tt | 1.1922 V | 1.2534 V | 60 | 1.2211 V |
-| ss_cold | 1.1923 V | 1.2535 V | 60 | 1.2212 V |
-| ff_hot | 1.1925 V | 1.2537 V | 59 | 1.2210 V |
-| ff_hot_low | 1.1930 V | 1.2542 V | 58 | 1.2210 V |
-| ff_cold_highr | 1.1923 V | 1.2534 V | 60 | 1.2212 V |
+TRANSFER_TABLE
 
-## Results
+![Trim transfer at 27 C](trim_transfer.png)
 
-Every figure is from the schematics of the four new blocks with the shared blocks extracted, in the signoff run of signoff/armgap_trim.toml in the clean-clone run of .ci/run at commit 367c1da.
+The step is a fixed fraction of a PTAT voltage, so it grows with temperature (about 0.38 mV at -40 C and 0.64 mV at 125 C). The code that puts VREF at 27 C nearest the target of 1.2210 V flattens the output against temperature, and the trim bench computes it from VREF at codes 0 and 127 and confirms it against its neighbour.
 
-| Figure | Limit | tt | ss_cold | ff_hot | ff_hot_low | ff_cold_highr |
+## Code change
+
+A change of the code moves VREF within a few microseconds, at the pace of the buffer, with no glitch toward VSS. The code_step bench steps every pin at once from code 0 to 127 and back at tt, on the extracted macro.
+
+CODE_TABLE
+
+## Trimmed output
+
+Each corner is trimmed to its own code at 27 C and swept every 5 C from -40 to 125 C on the extracted macro (the trim bench).
+
+| Corner | Code | VREF at 27 C | Against the target | Trimmed tempco | VREF at code 0 | VREF at code 127 |
 |---|---|---|---|---|---|---|
-| VREF at code 64 | 1.15 to 1.27 V | 1.2230 V | 1.2231 V | 1.2246 V | 1.2248 V | 1.2224 V |
-| Tempco at code 64 | 60 ppm/C | 8.3 | 5.5 | 12.1 | 9.6 | 7.5 |
-| Trimmed tempco | 5 ppm/C aim | 4.1 | 5.9 | 5.5 | 3.1 | 4.0 |
-| PSRR at 10 kHz | 40 dB | 52.2 dB | 43.0 dB | 52.5 dB | 62.1 dB | 51.6 dB |
-| PSRR at DC | 55 dB aim | 55.9 dB | 43.5 dB | 61.2 dB | 83.0 dB | 55.7 dB |
-| Settling after PD release | 20 us | 6.7 us | 8.8 us | 5.2 us | 5.7 us | 12.6 us |
-| Peak after PD release | | 3.0 % | 5.7 % | 2.1 % | 5.8 % | 10.8 % |
-| Settling from a 10 us ramp | 20 us | 14.7 us | 16.0 us | 12.8 us | 14.0 us | 16.5 us |
-| Supply current, less the load | 40 uA at tt | 35.7 uA | 26.8 uA | 49.3 uA | 48.6 uA | 27.3 uA |
-| Power-down current | 200 nA | 1.0 nA | 0.7 nA | 11.1 nA | 9.9 nA | 1.3 nA |
-| Core loop phase margin | 45 deg | 60.9 | 62.1 | 55.0 | 54.4 | 57.4 |
-| Buffer phase margin | 45 deg | 64.3 | 72.6 | 55.8 | 55.4 | 74.6 |
+TRIMMED_ROWS
 
-The settling, peak and power-down figures are those of the first release. The untrimmed spread at code 64 is 0.416 % sigma/mean over 30 samples at tt. Trimmed, the 30 samples show 12.9 ppm/C on average with a sigma of 10.4 ppm/C and a worst of 46.0 ppm/C. The model's offset budget gives 8.7 ppm/C per sigma of slope (doc/model.md). At codes 0 and 127 VREF stays within 1.1835 to 1.2650 V at tt, ss_cold and ff_hot_low, the wake settles within 8.4 us and the buffer keeps 54.5 deg of margin.
+![Trimmed output against temperature](trim_temperature.png)
+
+The stretch aim of 5 ppm/C is met at tt and ff_hot and missed at the other three corners, most at ss_cold, where the output falls by 1.8 mV from -40 to 100 C (1.2 mV with the new blocks as schematics), and signoff/pending carries it with this figure.
+
+SAMPLES_TEXT
+
+![Trimmed tempco of 30 samples](trim_samples.png)
+
+## Extracted trimmed macro
+
+The wake and rejection benches at code 64 on the extracted macro. Settling and peak are the larger of the two releases, and the power-down current the larger of the two windows.
+
+| Corner | VREF at code 64 | PSRR at 10 kHz | PSRR at DC | Supply current, less the load | Settling after release | Wake peak | Power-down current |
+|---|---|---|---|---|---|---|---|
+WAKE_ROWS
+
+The rows of the specification at code 64, at codes 0 and 127 and for the trim are judged by signoff/armgap_trim.toml on the extracted blocks, and README.md gives them.
+
+## Area of armgap_trim
+
+The drawn area is the area that LVS reports for the cell, and the device area that of the devices alone, from `make area`.
+
+| Block | Drawn area | Device area |
+|---|---|---|
+| bg_mirror (369.10 um by 174.23 um) | 64308 um² | 31765 um² |
+| bg_trim (444.93 um by 74.97 um) | 33356 um² | 8205 um² |
+| bg_core_trim (240.93 um by 72.71 um) | 17518 um² | 4717 um² |
+| bg_amp (214.86 um by 70.78 um) | 15209 um² | 6092 um² |
+| bg_sense (121.15 um by 104.09 um) | 12611 um² | 4628 um² |
+| bg_curv (186.71 um by 62.27 um) | 11625 um² | 1988 um² |
+| bg_divider (95.62 um by 55.86 um) | 5341 um² | 1613 um² |
+| bg_buffer (114.72 um by 40.23 um) | 4615 um² | 965 um² |
+| bg_startup (46.45 um by 21.17 um) | 983 um² | 135 um² |
+| bg_pdctl (21.00 um by 10.17 um) | 214 um² | 5 um² |
+| Blocks | 165780 um² | 60113 um² |
+| armgap_trim macro (1062.20 um by 338.92 um) | 360001 um² | |
+
+The tap string and its tree take a fifth of the blocks' area. The macro is 1.8 times armgap, because bg_trim is as wide as the mirror and the buffer together, and the rows of unequal width leave empty corners beside the channel.
+
+![Layout of the armgap_trim macro](armgap_trim_layout.png)
+
+![Layout of bg_trim](bg_trim_layout.png)
+
+![Layout of bg_core_trim](bg_core_trim_layout.png)
+
+![Layout of bg_curv](bg_curv_layout.png)
+
+![Layout of bg_divider](bg_divider_layout.png)
 
 ## Sources of the figures of armgap_trim
 
-| Figures | Run |
-|---|---|
-| Trim transfer, results, spread and samples | `signoff run` of signoff/armgap_trim.toml in the clean-clone run of .ci/run at commit 367c1da, new blocks as schematics and shared blocks extracted |
-| Model figures | `make trim-design` on the fits of the `make crossings` run of revision 4084ebc (doc/model.md) |
-| Step at -40 and 125 C | the single-block runs of the review of the variant as built (doc/design_review.rst) |
+| Figures | Source | Run |
+|---|---|---|
+| Trim transfer, code change | extracted macro | `make datasheet-trim` at commit 225e559 (transfer and code_step at tt) |
+| Trimmed output, samples, wake and rejection | extracted macro | `make datasheet-trim` at commit 225e559 (trim, wake and psrr at five corners, trim over 30 samples at tt) |
+| Drawn area | extracted blocks and macro | the signoff runs of the block configurations and of signoff/armgap_trim_macro.toml, DRC, LVS and extraction only, at the same commit |
+| Device area | schematic | `make area` |
+| Model figures | model | the model bench of signoff/armgap_trim.toml (doc/model.md) |
+| Plots | extracted macro | `make datasheet-trim` (layout plots `make layout-plot`) |

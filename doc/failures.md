@@ -248,3 +248,35 @@ To keep the supply's ripple out of the taps, the n-wells of the 254 switches wer
 ## Failures hidden by the stage timer
 
 The stage timer of `make test` ran each stage with a semicolon before the line that prints its time, so the target took the status of that print, and a failed sign-off left `make test` and .ci/run green. The clean-clone runs of the first netlists of armgap_trim exited 0 while signoff/armgap.toml ended SIGNOFF FAIL, because the patch of the fault seven_q2_units no longer applied to spice/bg_core_netlist.py once the generator had gained the trimmed core. The timer now keeps the stage's status, and the patch was made again against the present files.
+
+## Width models of the drawn resistors
+
+Magic extracts res_high_po at the kit's standard widths as the width's own model (sky130_fd_pr__res_high_po_0p35, _2p85), which carries no w and has a body and head resistance of its own, where the schematics use the generic device. The generic model is taken at any other width. LVS still matches, because it does not compare resistor bodies, so the difference shows only in simulation. We checked the drawn lengths by tracing the extracted netlists, and the model bench of armgap_trim measures RX, RC, the core segments and the tap string from the netlist that it simulates, so the model follows the drawn values. RX of bg_curv reads 904 kohm at tt against 896 kohm in the schematic. The units of bg_divider read about 239 kohm drawn against 209 kohm, and the gain, a ratio of equal units, does not move.
+
+## Gate contact of the tree switches
+
+The MOS strip of bg_sense contacts each gate through a head wider than a 0.15 um poly line, which broke the poly width rule at the switches of bg_trim. Each switch gate now has its own poly pad 0.2 um below the diffusion, under the input region, with room for the output line between two pads.
+
+## Gates of the upper pfet row in bg_curv
+
+The MOS strip draws its gate heads on one side only, so the pfet row above the routing channel of bg_curv first faced away from the channel. The row is drawn upright in a cell of its own, mirrored and flattened into the top cell, and the resistor array is turned the same way.
+
+## Shared tracks in bg_curv
+
+Risers from both rows of bg_curv first landed on shared met2 tracks of VM, DP and DX, and two risers of different nets would have met where a track changed owner. Each of those nets now has one track a half of the block, joined at the left end. DC is the one track that both halves reach.
+
+## Net names in the trim model bench
+
+The first device deck of the trim model bench tied the core's E3 to the node e3, which was also the emitter of the unit pnp at the fourth fit current, and the fit refused currents that did not add up. The core's nodes now carry the prefix core_. A write of the saved vectors after an operating point gave a raw file with repeated names, so every write now names vectors made by let.
+
+## Fault patch of the macro
+
+The patch buffer_pd_on_pdb stopped applying once layout/armgap.py assembled both macros from one table. It was made again against the new table, with the same slip in armgap's row.
+
+## Antenna ratio of the long gate-only trunks
+
+Magic's antenna check of the first armgap_trim macro found four violations on met4, the trunks of TRIM4, TRIM5, TRIM6 and PD at ratios of 407 to 498 against 400. The pins sit at the left edge, and bg_trim and bg_pdctl, which take those nets on gates alone, sat at the right end of the upper row, so each trunk ran 590 to 630 um. armgap's PD trunk read 498 as well. Both macros now place bg_pdctl, and armgap_trim then bg_trim, first in the upper row, next to the pins, and Magic's check of each macro runs beside the sign-off in `make test` and finds no violation. signoff does not judge antennas.
+
+## Slope of the followers from one device
+
+The first model of the branch fitted both the slope n of the followers and their flat term Vf to the branch current at each corner, and found n between 0.88 and 0.95, under the 1 that weak inversion allows. We then took n from a diode of MN2 alone at its own current and fitted Vf alone. The diode gave n = 1.73 at every corner, because the followers sit between weak and moderate inversion, and the branch current then missed by 6.2 to 6.8 % and the model by 4.1 to 4.7 mV against the 2 mV row. The fit of both terms is kept, with the branch within 0.8 to 1.2 % and the model within 0.73 mV, and n and Vf stand as the branch's own terms, not the device's. The diode's n is printed beside them.

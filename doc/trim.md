@@ -2,7 +2,7 @@
 
 armgap_trim is the trimmed, curvature-corrected variant of armgap. A 7-bit code on static pins picks one of 128 taps of a resistor string that spans the top section of R4, and the tap feeds bg_buffer, which gains it by 15/14 to VREF. A branch, bg_curv, takes a current shaped like VT ln(T/T0) out of R4 at the top of its lower section and cancels most of the curvature of Vbe3. The code is computed once at 27 C, and the trimmed output then holds a few ppm/C at each corner, where armgap holds 22 to 28.
 
-The variant reuses bg_mirror, bg_sense, bg_amp, bg_startup, bg_buffer and bg_pdctl unchanged, with their layouts, and adds four blocks. Its new blocks are simulated as schematics with junction areas and estimated wire loads, and are not drawn yet.
+The variant reuses bg_mirror, bg_sense, bg_amp, bg_startup, bg_buffer and bg_pdctl unchanged, with their layouts, and adds four blocks, each drawn by its own script under layout/. `make macro` assembles all ten into build/macro/armgap_trim.gds and writes build/macro/armgap_trim.lef.
 
 ```
  leg 3 ──► VR ──┬── R4 top, 7 segments ───┬── R4 rest, 54 segments ── E3 ── Q3      bg_core_trim
@@ -46,6 +46,21 @@ The trim bench (armgap/trim_bench.py, a command bench of signoff/armgap_trim.tom
 - DC sweeps from 25 C up and down every 5 C at a corner, and over 12 temperatures for a sample, each held to a transient wake at the corner's temperature within 1 mV
 
 We set the target from the trim bench's sweeps at the five corners on the previous netlist, as the output at which the worst corner's trimmed tempco is least. The model places the zero-tempco output 8.6 mV lower (doc/model.md).
+
+## Layout
+
+Each new block is drawn with the matching it needs, and has a configuration of its own with one locked row, judged with that block extracted and the rest of the variant as in signoff/armgap_trim.toml.
+
+| Block | Size | Matching | Configuration and row |
+|---|---|---|---|
+| bg_core_trim | 240.93 by 72.71 um | the pnp array of bg_core (Q1 and Q3 in the middle column among the eight Q2 units, a ring of dummies), and one row of 67 unit segments with R3 and the top section of R4 spread through the rest of R4, each centred on the row's middle, two dummies at each end and a guard ring | armgap_core_trim, tempco |
+| bg_trim | 444.93 by 74.97 um | the 128 segments of the tap string in one row at the core's pitch, two dummies at each end and a guard ring, each tap dropping straight to its leaf switch, and the seven rows of the tree below in one n-well on VDD | armgap_taps, vref_all |
+| bg_curv | 186.71 by 62.27 um | QP and QC side by side in a 4 by 3 array of dummies, the mirror copies as equal fingers in one strip (2A 2B 1 2C 2D, dummies at the ends), XMPP as six fingers in the same well, MNp beside MN1, each follower in its own deep n-well pocket, and RX and RC folded into series segments with dummies | armgap_curv, tempco |
+| bg_divider | 95.62 by 55.86 um | both arms from one unit (each unit five pieces of 43 um), the upper arm in the middle of the row, two dummies at each end, a guard ring, and the MIM beside the row | armgap_divider, vref_typ |
+
+The macro puts bg_mirror, bg_buffer, bg_startup, bg_pdctl and bg_trim in its upper row and bg_sense, bg_core_trim, bg_amp, bg_curv and bg_divider in its lower one, on either side of the channel of met4 trunks that armgap uses, from the same script (layout/armgap.py) and table of nets. TRIM0 to TRIM6 are pins at the left edge beside PD. E3 of the core has no trunk, because no other block takes it. signoff/armgap_trim_macro.toml judges DRC, LVS, the capacitance-only extraction and the LEF of the macro, and vref_all on the extracted macro.
+
+The layout fault of the variant, tests/faults/crossed_taps.patch, crosses taps 4 and 5 at their leaf pair in layout/bg_trim.py, which makes codes 4 and 5 swap places, and LVS of signoff/armgap_taps.toml must fail. The circuit fault (MN2's gate on DP) is planted in both the schematic and layout/bg_curv.py, so it is still simulated from the drawn block.
 
 ## Results
 
