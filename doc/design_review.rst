@@ -332,3 +332,70 @@ whole circuit.
      - low
      - doc/trim.md, the datasheet's draft and the model's section were written, and the comments corrected.
      - none needed.
+
+armgap_trim drawn
+-----------------
+
+The four new blocks, the assembled macro, their configurations and faults, the model bench of the variant and its
+Verilog view were read by a reviewer who had no part in the work and who had the specification, the plan and the
+project as it stood, with the runs of the extracted blocks and macro. The reviewer ran Magic's antenna check on the
+macro, the two fault patches against the tree and two small benches of the view, and no configuration. Each case below
+was then fixed and checked by the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Magic's antenna check finds TRIM4, TRIM5, TRIM6 and PD over the met4 limit of 400 (407 to 498), because
+       their trunks run 590 to 630 um from the pins to bg_trim and bg_pdctl at the far end of the upper row and end
+       on gates alone. armgap's PD trunk reads 498 as well.
+     - medium
+     - bg_pdctl, and in armgap_trim then bg_trim, come first in the upper row next to the pins. Magic's check of both
+       macros then finds no violation, and it runs beside the sign-off in ``make test``, because signoff does not
+       judge antennas.
+     - build/macro/armgap.antenna.log and build/macro/armgap_trim.antenna.log in ``make test``.
+   * - The defaults of verilog/armgap_trim.v were the worst figures of the schematic run, not those of tt that its
+       comments named (a step of 0.642 mV against 0.482 mV, a wake of 12.3 us against 6.2 us), and its bench passed
+       in the same numbers, so it could not see them.
+     - medium
+     - The defaults are the extracted macro's at tt, and the test passes the datasheet's transfer, wake and
+       code-change figures into the bench, which also steps through every code.
+     - tests/test_verilog_view.py.
+   * - Both views react only to a change of PD, so a PD held low from time 0 leaves VREF unknown.
+     - low
+     - Each view reads PD once at time 0 as well.
+     - tests/test_verilog_view.py, with PD low from the start for both views.
+   * - The offset budget counts the mirror, the sense pair and the buffer of armgap, not the followers and pnps of
+       bg_curv, whose error reaches VREF through R4 below VRT, so the model understates the trimmed samples.
+     - medium
+     - The model bench measures the branch's group on 24 copies of bg_curv with mismatch at 27 and 125 C (0.82 mV
+       of sigma at tt and 1.5 times the slope of a flat error, 3.4 ppm/C per sigma), and its draws include it.
+       The three groups of armgap are still scaled from armgap's spread groups.
+     - the model bench of signoff/armgap_trim.toml, and doc/model.md against the samples of the trim bench.
+   * - The leakage of the tree's junctions bows the tap string by up to 0.65 steps at its middle at 125 C, which
+       the model left out.
+     - low
+     - The model bench measures the bow of the middle tap against temperature and the model spreads it along the
+       string. The model's largest error fell from 0.55 to 0.84 mV to 0.46 to 0.73 mV.
+     - the model row of signoff/armgap_trim.toml.
+   * - The fitted slope of the followers is 0.88 to 0.95, under the 1 of weak inversion, and trades against Vf.
+     - low
+     - n was taken from a diode of MN2 alone (1.73) with Vf fitted alone, and the model then missed the transistors
+       by 4.1 to 4.7 mV (doc/failures.md), so n and Vf are fitted together again and stand as the branch's own terms.
+     - the model row, and doc/model.md.
+   * - Neither fault had been run on the drawn blocks.
+     - low
+     - Both run in ``make test``: the crossed taps must fail LVS of signoff/armgap_taps.toml, and the follower on
+       the PTAT unit, planted in the schematic and layout/bg_curv.py alike, must fail tempco of
+       signoff/armgap_trim.toml.
+     - the faults check of both configurations.
+
+Smaller cases checked without a fault: the extracted resistor lengths of the four blocks equal the schematics'; R3, the
+top section and the rest of R4 share one centroid, as do the two arms of the divider; the mirror copies of bg_curv are
+symmetric about XMP1 and XMPP's six fingers make 48.66 um; the tree sends code c to tap c; every dummy, ring and well
+is tied. The buffer's loop on the flat macro, with about 0.17 pF of trunk and plate on FB, cannot be opened by the loop
+bench; the code change on the extracted macro peaks at 0.46 % and its wake settles as on the extracted blocks.

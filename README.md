@@ -55,7 +55,7 @@ The dropout row is the project's own. It keeps the supply at which VREF has move
 
 ## armgap_trim
 
-armgap_trim is the second macro, a trimmed and curvature-corrected variant of armgap with the pins `VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 VREF`. A 7-bit code on static pins (TRIM0 the least significant bit) picks one of 128 taps of a resistor string across the top section of R4, and a branch takes a current shaped like VT ln(T/T0) out of R4 to cancel most of the curvature of Vbe3. The code is computed once at 27 C, for a target of 1.2210 V. It reuses bg_mirror, bg_sense, bg_amp, bg_startup, bg_buffer and bg_pdctl unchanged, and adds bg_core_trim, bg_trim, bg_curv and bg_divider, which are simulated as schematics and not drawn yet. doc/trim.md describes the design, doc/model.md its model, and the datasheet its pins and figures in a draft.
+armgap_trim is the second macro, a trimmed and curvature-corrected variant of armgap with the pins `VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 VREF`. A 7-bit code on static pins (TRIM0 the least significant bit) picks one of 128 taps of a resistor string across the top section of R4, and a branch takes a current shaped like VT ln(T/T0) out of R4 to cancel most of the curvature of Vbe3. The code is computed once at 27 C, for a target of 1.2210 V. It reuses bg_mirror, bg_sense, bg_amp, bg_startup, bg_buffer and bg_pdctl unchanged, and adds bg_core_trim, bg_trim, bg_curv and bg_divider. Every block is drawn, and `make macro` assembles the ten into build/macro/armgap_trim.gds with its LEF, with TRIM0 to TRIM6 beside PD at the left edge. doc/trim.md describes the design and its layout, doc/model.md its model, and the datasheet its pins, transfer and figures on the extracted macro.
 
 ```
  leg 3 ──► VR ──┬── R4 top, 7 segments ───┬── R4 rest, 54 segments ── E3 ── Q3      bg_core_trim

@@ -226,7 +226,13 @@ A behavioural Verilog view is in verilog/armgap_trim.v. VREF is a real that foll
 
 Code k picks tap k of 128, counted from the lowest, and VREF rises with the code. The table gives the extracted macro at tt and 27 C, one operating point a code (the transfer bench).
 
-TRANSFER_TABLE
+| Code | VREF at 27 C |
+|---|---|
+| 0 | 1.1922 V |
+| 64 | 1.2230 V |
+| 127 | 1.2534 V |
+
+The mean step is 0.482 mV, every step lies between 0.481 and 0.482 mV, and the transfer is monotonic. The largest step differs from the mean by 0.001 steps, and the largest departure from the line through the end codes is 0.032 steps.
 
 ![Trim transfer at 27 C](trim_transfer.png)
 
@@ -236,7 +242,10 @@ The step is a fixed fraction of a PTAT voltage, so it grows with temperature (ab
 
 A change of the code moves VREF within a few microseconds, at the pace of the buffer, with no glitch toward VSS. The code_step bench steps every pin at once from code 0 to 127 and back at tt, on the extracted macro.
 
-CODE_TABLE
+| Change | Settling to 0.5 % of the change | Peak beyond the new level | Change of VREF |
+|---|---|---|---|
+| 0 to 127 | 2.2 us | 0.26 % | 60.9 mV |
+| 127 to 0 | 2.4 us | 0.03 % | 61.1 mV |
 
 ## Trimmed output
 
@@ -244,13 +253,17 @@ Each corner is trimmed to its own code at 27 C and swept every 5 C from -40 to 1
 
 | Corner | Code | VREF at 27 C | Against the target | Trimmed tempco | VREF at code 0 | VREF at code 127 |
 |---|---|---|---|---|---|---|
-TRIMMED_ROWS
+| tt | 60 | 1.2211 V | 0.18 steps | 5.1 ppm/C | 1.1922 V | 1.2534 V |
+| ss_cold | 60 | 1.2208 V | 0.30 steps | 9.0 ppm/C | 1.1919 V | 1.2531 V |
+| ff_hot | 58 | 1.2208 V | 0.32 steps | 4.4 ppm/C | 1.1929 V | 1.2541 V |
+| ff_hot_low | 57 | 1.2209 V | 0.23 steps | 6.5 ppm/C | 1.1934 V | 1.2546 V |
+| ff_cold_highr | 59 | 1.2210 V | 0.03 steps | 7.4 ppm/C | 1.1926 V | 1.2537 V |
 
 ![Trimmed output against temperature](trim_temperature.png)
 
-The stretch aim of 5 ppm/C is met at tt and ff_hot and missed at the other three corners, most at ss_cold, where the output falls by 1.8 mV from -40 to 100 C (1.2 mV with the new blocks as schematics), and signoff/pending carries it with this figure.
+The stretch aim of 5 ppm/C is met at ff_hot alone and missed at the other four corners, by 0.1 ppm/C at tt and most at ss_cold, where the output falls by 1.8 mV from -40 to 100 C (1.2 mV with the new blocks as schematics), and signoff/pending carries it with this figure.
 
-SAMPLES_TEXT
+The 30 mismatch samples at tt, each trimmed to its own code (41 to 79) on the extracted macro, show a trimmed tempco of 15.1 ppm/C on average, with a sigma of 10.2 ppm/C, from 3.6 to 41.4 ppm/C, against the 60 ppm/C of the specification. Each lands within 0.49 steps of the target. A trim at 27 C turns the flat offsets of the mirror, the sense pair, the buffer and the branch into slope, and doc/model.md compares the spread with the model's.
 
 ![Trimmed tempco of 30 samples](trim_samples.png)
 
@@ -260,7 +273,11 @@ The wake and rejection benches at code 64 on the extracted macro. Settling and p
 
 | Corner | VREF at code 64 | PSRR at 10 kHz | PSRR at DC | Supply current, less the load | Settling after release | Wake peak | Power-down current |
 |---|---|---|---|---|---|---|---|
-WAKE_ROWS
+| tt | 1.2230 V | 50.9 dB | 55.1 dB | 35.6 uA | 7.3 us | 0.5 % | 5.7 nA |
+| ss_cold | 1.2230 V | 41.7 dB | 43.2 dB | 26.7 uA | 9.3 us | 0.2 % | 5.2 nA |
+| ff_hot | 1.2242 V | 56.0 dB | 59.7 dB | 49.3 uA | 5.7 us | 2.7 % | 10.3 nA |
+| ff_hot_low | 1.2245 V | 53.2 dB | 79.5 dB | 48.5 uA | 6.4 us | 6.2 % | 9.0 nA |
+| ff_cold_highr | 1.2229 V | 50.0 dB | 55.1 dB | 27.2 uA | 14.0 us | 11.6 % | 5.3 nA |
 
 The rows of the specification at code 64, at codes 0 and 127 and for the trim are judged by signoff/armgap_trim.toml on the extracted blocks, and README.md gives them.
 
@@ -299,8 +316,8 @@ The tap string and its tree take a fifth of the blocks' area. The macro is 1.8 t
 
 | Figures | Source | Run |
 |---|---|---|
-| Trim transfer, code change | extracted macro | `make datasheet-trim` at commit 225e559 (transfer and code_step at tt) |
-| Trimmed output, samples, wake and rejection | extracted macro | `make datasheet-trim` at commit 225e559 (trim, wake and psrr at five corners, trim over 30 samples at tt) |
+| Trim transfer, code change | extracted macro | `make datasheet-trim` at commit e0cf7e4 (transfer and code_step at tt) |
+| Trimmed output, samples, wake and rejection | extracted macro | `make datasheet-trim` at commit e0cf7e4 (trim, wake and psrr at five corners, trim over 30 samples at tt) |
 | Drawn area | extracted blocks and macro | the signoff runs of the block configurations and of signoff/armgap_trim_macro.toml, DRC, LVS and extraction only, at the same commit |
 | Device area | schematic | `make area` |
 | Model figures | model | the model bench of signoff/armgap_trim.toml (doc/model.md) |
