@@ -21,10 +21,7 @@ OFFSET_STEPS = (-1e-3, -0.5e-3, 0.0, 0.5e-3, 1e-3)  # VA - VB of the pair sweep,
 MISMATCH_COPIES = 24
 MIRROR_PASSES = 2
 LEG_CLOSURE = 0.01                     # leg 1 of the last pass against the model's I1
-AGREEMENT_V = 0.5e-3                   # DC point against the woken transient at the corner, V
-SWEEP_START_C = 20.0                   # the temperature sweeps leave here, up and down
-SWEEP_STEP_C = 15.0
-MIDDLE_C = 27.0                        # the one temperature off the sweeps' grid
+SETTLE_BAND = 50e-6                    # VREF change over the last 2 us, V
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 
 
@@ -268,64 +265,39 @@ def settle_legs(setting, core, conditions, name):
 # WHOLE MACRO
 
 def macro(setting, conditions):
-    """VREF and VR of the whole macro at each condition, from DC sweeps of temperature at the
-    corner's supply and of the supply at the corner's temperature, each from a woken state.
-    A transient wake at the corner then holds the sweeps to the woken VREF."""
-    temperatures = sorted({celsius for celsius, vdd in conditions if vdd == setting.vdd})
-    supplies = sorted({vdd for celsius, vdd in conditions if celsius == setting.celsius})
-    start, step = SWEEP_START_C, SWEEP_STEP_C
-    if sorted(set(np.arange(start, TEMPERATURES[-1] + 0.5, step)) | set(np.arange(start, TEMPERATURES[0] - 0.5, -step))
-              | {MIDDLE_C}) != temperatures:
-        raise BenchError("the temperature list is not the grid of the sweeps and 27 C")
     lines = ["model bench: whole macro against temperature and supply", *setting.includes(whole_macro=True),
              "vsup vdd 0 {vdd}",
-             "* The transient starts in power-down, and the DC sweeps take the dc value, awake.",
-             "vpd pdin 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)",
+             "vpd pdin 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)",
              "rpd pdin pd 1k",
              "xdut vdd 0 pd vref armgap",
              "cload vref 0 5p",
              "rload vref 0 100k",
              ".save v(vref) v(xdut.xopen.vr)",
              ".option method=gear klu"]
-    saved = ["let vref = v(vref)", "let vr = v(xdut.xopen.vr)"]
-    steps = ["option reltol=1e-5",
-             f"dc temp {start} {TEMPERATURES[-1]} {step}", *saved, "write macro_up.raw vref vr",
-             f"dc temp {start} {TEMPERATURES[0]} {-step}", *saved, "write macro_down.raw vref vr",
-             f"option temp = {MIDDLE_C}", "op", *saved, "write macro_middle.raw vref vr",
-             f"option temp = {setting.celsius}",
-             f"dc vsup {supplies[0]} {supplies[-1]} {supplies[1] - supplies[0]:.6f}", *saved,
-             "write macro_supply.raw vref vr",
-             # The transient runs last, because an operating point taken after it can find a false state.
-             "tran 20n 30u", "let vref = v(vref)", "write macro_wake.raw vref"]
+    steps = []
+    for index, (celsius, vdd) in enumerate(conditions):
+        # Each point starts from power-down, so none inherits a stuck operating point. The supply is
+        # altered in place, because alterparam needs a reset, which parses the whole netlist again.
+        steps += [f"alter vsup dc = {vdd}",
+                  f"alter vpd pwl = [ 0 {vdd} 1u {vdd} 1.01u 0 ]",
+                  f"option temp = {celsius}",
+                  "tran 20n 30u 0 200n",
+                  f"write macro_{index}.raw v(vref) v(xdut.xopen.vr)",
+                  "destroy all"]
     simulate(setting, "macro", lines + control(steps))
 
-    found = {}
-    for name in ("macro_up.raw", "macro_down.raw"):
-        plot = load(setting, name)
-        for celsius, vref, vr in zip(sweep_celsius(plot), plot.real("vref"), plot.real("vr")):
-            found[(round(float(celsius), 6), setting.vdd)] = (float(vref), float(vr))
-    plot = load(setting, "macro_middle.raw")
-    found[(MIDDLE_C, setting.vdd)] = (float(plot.real("vref")[0]), float(plot.real("vr")[0]))
-    plot = load(setting, "macro_supply.raw")
-    sweep = plot.real("v-sweep") if "v-sweep" in plot.data else plot.real("v(v-sweep)")
-    for vdd, vref, vr in zip(sweep, plot.real("vref"), plot.real("vr")):
-        found[(setting.celsius, round(float(vdd), 6))] = (float(vref), float(vr))
-
-    woken = float(load(setting, "macro_wake.raw").real("vref")[-1])
-    gap = found[(setting.celsius, setting.vdd)][0] - woken
-    if abs(gap) > AGREEMENT_V:
-        raise BenchError(f"macro.sp: the DC point lies {gap * 1e3:.2f} mV from the woken VREF at the corner")
-
     results = []
-    for celsius, vdd in conditions:
-        key = (round(float(celsius), 6), round(float(vdd), 6))
-        if key not in found:
-            raise BenchError(f"macro.sp: no DC point at {celsius} C and {vdd} V")
-        vref, vr = found[key]
-        if not post.VREF_WINDOW[0] <= vref <= post.VREF_WINDOW[1]:
-            raise BenchError(f"macro.sp: VREF = {vref:.4f} V at {celsius} C and {vdd} V")
-        results.append((vref, vr))
-    return results, gap
+    for index, (celsius, vdd) in enumerate(conditions):
+        plot = load(setting, f"macro_{index}.raw")
+        time, vref, vr = plot.real("time"), plot.real("vref"), plot.real("xdut.xopen.vr")
+        earlier = np.interp(time[-1] - 2e-6, time, vref)
+        if not post.VREF_WINDOW[0] <= vref[-1] <= post.VREF_WINDOW[1]:
+            raise BenchError(f"macro_{index}.raw: VREF = {vref[-1]:.4f} V at {celsius} C and {vdd} V")
+        if abs(vref[-1] - earlier) > SETTLE_BAND:
+            raise BenchError(f"macro_{index}.raw: VREF still moves by {abs(vref[-1] - earlier) * 1e6:.0f} uV "
+                             f"over the last 2 us at {celsius} C and {vdd} V")
+        results.append((float(vref[-1]), float(vr[-1])))
+    return results
 
 
 # MISMATCH OF THE CORE DEVICES
@@ -375,8 +347,7 @@ def run(setting):
     conditions += [(setting.celsius, vdd) for vdd in SUPPLIES]
     points, closure = settle_legs(setting, core, conditions, "mirror")
     figures.append(("leg1_closure_pct", closure * 100))
-    macro_results, gap = macro(setting, conditions)
-    figures.append(("sweep_minus_wake_uv", gap * 1e6))
+    macro_results = macro(setting, conditions)
 
     count = len(TEMPERATURES)
     model_vref = np.array([core.vref(point.celsius, point.legs) for point in points])

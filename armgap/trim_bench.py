@@ -145,7 +145,7 @@ def sweep(setting, code):
              f"dc temp {start} {SPAN[1]} {step}", "let vref = v(vref)", "write sweep_up.raw vref",
              f"dc temp {start} {SPAN[0]} {-step}", "let vref = v(vref)", "write sweep_down.raw vref",
              # The transient runs last, because an operating point taken after it found a false state.
-             f"option temp = {setting.celsius}", "tran 50n 30u", "let vref = v(vref)",
+             f"option temp = {setting.celsius}", "tran 50n 30u 0 200n", "let vref = v(vref)",
              "write sweep_wake.raw vref"]
     simulate(setting, "sweep", deck(setting, f"temperature sweep at code {code}", code, steps))
 

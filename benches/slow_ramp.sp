@@ -26,7 +26,7 @@ rload vref 0 100k
 
 .control
 set num_threads=1
-tran 100n 1.05m
+tran 500n 1.05m
 let vref = v(vref)
 let vdd = v(vdd)
 write slow_ramp.raw vref vdd

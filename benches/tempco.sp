@@ -1,4 +1,4 @@
-armgap output against temperature, -40 to 125 C, by a DC sweep from a woken state
+armgap output against temperature, -40 to 125 C
 .include spice/bg_pdctl.spice
 .include spice/bg_mirror.spice
 .include spice/bg_sense.spice
@@ -11,8 +11,7 @@ armgap output against temperature, -40 to 125 C, by a DC sweep from a woken stat
 
 * SUPPLY AND PD
 vsup vdd 0 {vdd}
-* The transient starts in power-down, and the DC sweep takes the dc value, awake.
-vpd pdin 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+vpd pdin 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
 rpd pdin pd 1k
 
 * MACRO AND LOAD
@@ -22,28 +21,32 @@ rload vref 0 100k
 
 .save v(vref) v(xdut.xopen.d1) v(xdut.xopen.d2)
 
-* Gear integration, as in every transient deck.
+* Gear integration, as in every transient deck, and KLU, which takes a fifth off the time of a step.
 .option method=gear klu
 
 .control
 set num_threads=1
-* Two sweeps leave 25 C, one up and one down, each point from the operating point of the last,
-* every 5 C as the transients of each point were before. The default reltol leaves steps of
-* 0.3 mV between points, so it is tightened here.
-option reltol=1e-5
-dc temp 25 125 5
-let vref = v(vref)
-let d1_d2 = v(xdut.xopen.d1) - v(xdut.xopen.d2)
-write tempco_up.raw vref d1_d2
-dc temp 25 -40 -5
-let vref = v(vref)
-let d1_d2 = v(xdut.xopen.d1) - v(xdut.xopen.d2)
-write tempco_down.raw vref d1_d2
+* Each point is a transient from power-down, so no point can inherit an operating point stuck at zero.
+* Only the settled value at 30 us is read, so the step may grow to 200 ns between the print points.
+let temperature_list = vector(34) * 5 - 40
+let vref_list = vector(34)
+let difference_list = vector(34)
+let point = 0
+while point < 34
+  let celsius = temperature_list[point]
+  option temp = $&celsius
+  tran 20n 30u 0 200n
+  let last = length(time) - 1
+  let vref_list[point] = v(vref)[last]
+  let difference_list[point] = v(xdut.xopen.d1)[last] - v(xdut.xopen.d2)[last]
+  destroy
+  let point = point + 1
+end
 
-* A transient from power-down then wakes the macro at the corner's temperature, and the post
-* holds both sweeps to it. It runs last, because an operating point taken after it can find a false state.
-tran 20n 30u
-let vref = v(vref)
-write tempco_wake.raw vref
+setplot const
+let temp = temperature_list
+let vref = vref_list
+let d1_d2 = difference_list
+write tempco.raw temp vref d1_d2
 .endc
 .end

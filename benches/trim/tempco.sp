@@ -64,7 +64,7 @@ write tempco_down.raw vref d1_d2
 
 * A transient from power-down then wakes the macro at the corner's temperature, and the post
 * holds both sweeps to it. It runs last, because an operating point taken after it found a false state.
-tran 50n 30u
+tran 50n 30u 0 200n
 let vref = v(vref)
 write tempco_wake.raw vref
 .endc

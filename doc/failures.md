@@ -280,3 +280,11 @@ Magic's antenna check of the first armgap_trim macro found four violations on me
 ## Slope of the followers from one device
 
 The first model of the branch fitted both the slope n of the followers and their flat term Vf to the branch current at each corner, and found n between 0.88 and 0.95, under the 1 that weak inversion allows. We then took n from a diode of MN2 alone at its own current and fitted Vf alone. The diode gave n = 1.73 at every corner, because the followers sit between weak and moderate inversion, and the branch current then missed by 6.2 to 6.8 % and the model by 4.1 to 4.7 mV against the 2 mV row. The fit of both terms is kept, with the branch within 0.8 to 1.2 % and the model within 0.73 mV, and n and Vf stand as the branch's own terms, not the device's. The diode's n is printed beside them.
+
+## DC sweeps in armgap's tempco and model benches
+
+To cut the run time of CI, armgap's tempco bench and the macro part of its model bench were first turned into DC sweeps held to one transient wake, as the variant's tempco bench is. The figures of the healthy circuit were unchanged (25.9365 ppm/C at tt either way), but the clean-clone run failed twice. Under the fault cascode_bias_gate_on_pg the sweep found a state 8.44 mV from the woken output, so the post refused every run and the fault gave no figure where it must fail the row. The operating point at 27 C after the sweeps failed at ss_cold and fell back to a transient one, which the model bench refuses. Both benches went back to a transient from power-down at each point. They now let the step grow to 200 ns between the print points, because only the settled value at 30 us is read, and run with KLU, which gave the same figures at a third of the time (tempco at ss_cold 23.6658 ppm/C in 36 s).
+
+## Time of the clean-clone run
+
+The first clean-clone run with the drawn variant took 40 minutes. Its configurations ran on up to 13 processes at once on 8 cores, every run took up to 2.4 times as long as alone, and the trimmed variant, the largest, then ran alone on five processes for its last 20 minutes. The transient benches that read only a settled value now let the step grow (above), armgap's slow ramp steps at 500 ns as the variant's does, and the configurations start on ten processes, the variant on five.
