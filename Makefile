@@ -62,7 +62,7 @@ DATASHEET_TRIM_CONFIG := benches/trim/armgap_trim_datasheet.toml
 datasheet-trim: setup macro
 	rm -rf $(DATASHEET_TRIM)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(DATASHEET_TRIM_CONFIG) trim wake psrr \
-	  --corner $(CORNERS) --samples 0 -j 6 --out $(DATASHEET_TRIM)/corners
+	  --corner $(CORNERS) --samples 0 --at full_sweep=1 -j 6 --out $(DATASHEET_TRIM)/corners
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(DATASHEET_TRIM_CONFIG) transfer code_step \
 	  --corner tt --samples 0 -j 2 --out $(DATASHEET_TRIM)/typical
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(DATASHEET_TRIM_CONFIG) trim \
@@ -158,15 +158,15 @@ test: tables
 	@$(call STAGE,run time,$(MAKE) --no-print-directory run-time)
 	@$(call STAGE,pending,$(MAKE) --no-print-directory pending)
 
-# The configurations run side by side on ten processes at the start: the trimmed variant on five,
-# armgap on two, the blocks of the variant one after another on two and then the antenna checks, and
-# armgap's blocks one after another on one. The trimmed variant holds the most runs, so it starts with
-# the most. More processes than cores slowed every run by up to 2.4 times. Each run writes its own
-# log, and every log is printed in the order of the list once all have ended.
+# The configurations run side by side on eleven processes at the start: the trimmed variant on six,
+# armgap on two, the blocks of the variant one after another on two, and armgap's blocks one after
+# another on one and then the antenna checks. The trimmed variant holds the most runs and ends last,
+# so it has the most. Thirteen processes on the eight cores slowed every run by up to 2.4 times. Each
+# run writes its own log, and every log is printed in the order of the list once all have ended.
 CONFIGS := armgap_trim armgap $(filter-out armgap_trim armgap,$(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))))
 TRIM_BLOCKS := armgap_trim_macro armgap_core_trim armgap_curv armgap_taps armgap_divider
 SIGNOFF_LOGS := build/signoff_logs
-JOBS_armgap_trim := 5
+JOBS_armgap_trim := 6
 JOBS_armgap := 2
 $(foreach config,$(TRIM_BLOCKS),$(eval JOBS_$(config) := 2))
 
@@ -182,13 +182,13 @@ signoff: setup macro
 $(SIGNOFF_LOGS)/trim_blocks:
 	status=0; for config in $(filter $(TRIM_BLOCKS),$(CONFIGS)); do \
 	  $(MAKE) --no-print-directory $(SIGNOFF_LOGS)/$$config.log || status=1; \
-	done; \
-	$(MAKE) --no-print-directory -j 2 -k $(ANTENNA_LOGS) || status=1; exit $$status
+	done; exit $$status
 
 $(SIGNOFF_LOGS)/blocks:
 	status=0; for config in $(filter-out armgap_trim armgap $(TRIM_BLOCKS),$(CONFIGS)); do \
 	  $(MAKE) --no-print-directory $(SIGNOFF_LOGS)/$$config.log || status=1; \
-	done; exit $$status
+	done; \
+	$(MAKE) --no-print-directory -j 2 -k $(ANTENNA_LOGS) || status=1; exit $$status
 
 $(SIGNOFF_LOGS)/%.log:
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/$*.toml -j $(or $(JOBS_$*),1) > $@ 2>&1 \

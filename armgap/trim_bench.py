@@ -13,8 +13,8 @@ TARGET_V = 1.2210            # trimmed VREF at 27 C, V
 TRIM_CELSIUS = 27.0
 CODES = 128
 BITS = 7
-CORNER_SWEEP = (25.0, 5.0)   # start and step of the sweeps at a corner, C
-SAMPLE_SWEEP = (20.0, 15.0)  # the same for a mismatch sample, 12 temperatures
+FULL_SWEEP = (25.0, 5.0)     # start and step of the full sweeps, 34 temperatures, C
+SHORT_SWEEP = (20.0, 15.0)   # the same in CI, 12 temperatures
 SPAN = (-40.0, 125.0)
 AGREEMENT_V = 0.5e-3         # operating point against the woken transient
 MACRO = ["spice/armgap_trim_open.spice", "spice/armgap_trim.spice"]
@@ -43,7 +43,7 @@ class Setting:
         if missing:
             raise BenchError(f"{', '.join(missing)} not set, so this is not a signoff run")
         seed = os.environ.get("SIGNOFF_SEED", "")
-        # make trim-codes sets the deck parameter full_sweep, which sweeps the samples every 5 C too.
+        # make trim-codes and make datasheet-trim set the deck parameter full_sweep, which sweeps every 5 C.
         full_sweep = os.environ.get("SIGNOFF_FULL_SWEEP", "0") not in ("", "0", "0.0")
         return cls(Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
                    Path(os.environ["SIGNOFF_NETLIST"]), Path.cwd(), os.environ["SIGNOFF_CORNER"],
@@ -140,7 +140,7 @@ def operating_points(setting, name, codes):
 def sweep(setting, code):
     """VREF against temperature at code, up and down from the sweep's start, and
     VREF 30 us after a release from power-down at the corner's temperature."""
-    start, step = SAMPLE_SWEEP if setting.sample and not setting.full_sweep else CORNER_SWEEP
+    start, step = FULL_SWEEP if setting.full_sweep else SHORT_SWEEP
     steps = [f"option temp = {start}",
              f"dc temp {start} {SPAN[1]} {step}", "let vref = v(vref)", "write sweep_up.raw vref",
              f"dc temp {start} {SPAN[0]} {-step}", "let vref = v(vref)", "write sweep_down.raw vref",

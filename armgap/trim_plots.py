@@ -50,15 +50,24 @@ def transfer(runs, folder):
     return save(figure, folder, "trim_transfer")
 
 
+def swept(runs, corner):
+    """The run folder of the trim bench at a corner, swept every 5 C as make datasheet-trim asks."""
+    for name in (f"{corner}_full_sweep_1", corner):
+        if (Path(runs) / "trim" / name).is_dir():
+            return name
+    raise PlotError(f"{runs}/trim holds no run at {corner}")
+
+
 def trimmed_temperature(runs, folder):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE, layout="constrained")
     for corner in CORNERS:
-        plots = [rawfile.read_single(corner_file(runs, "trim", corner, name))
+        run = swept(runs, corner)
+        plots = [rawfile.read_single(corner_file(runs, "trim", run, name))
                  for name in ("sweep_up.raw", "sweep_down.raw")]
         temperature, vref = measure.merge_temperatures(
             np.concatenate([post.sweep_temperature(plot) for plot in plots]),
             np.concatenate([plot.real("vref") for plot in plots]), tolerance=post.SWEEP_START_BAND)
-        code = int(figures(corner_file(runs, "trim", corner, "command.log"))["code"])
+        code = int(figures(corner_file(runs, "trim", run, "command.log"))["code"])
         tempco = measure.box_tempco(temperature, vref)
         axes.plot(temperature, vref, color=COLOURS[corner], marker=".", linewidth=1.2,
                   label=f"{corner}, code {code}, {tempco:.1f} ppm/C")

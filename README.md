@@ -94,7 +94,7 @@ The figures below come from `signoff run signoff/armgap_trim.toml`, the run that
 | Trimmed tempco of each of 30 samples | 60 ppm/C | 46.0 ppm/C | tt | met |
 | Trimmed VREF against the target, 30 samples | 0.5 steps | 0.46 steps | tt | met |
 
-The trim bench computes the code at each corner from the two end codes and confirms it against its neighbour, and then sweeps the output at that code every 5 C. The model's figures are those of `make trim-design` (doc/model.md), with ideal-follower terms replaced by the weak-inversion law.
+The trim bench computes the code at each corner from the two end codes and confirms it against its neighbour, and then sweeps the output at that code every 15 C in CI (every 5 C in `make trim-codes` and `make datasheet-trim`). The model's figures are those of `make trim-design` (doc/model.md), with ideal-follower terms replaced by the weak-inversion law.
 
 | Corner | Code | Trimmed VREF at 27 C | Trimmed tempco | Tempco at code 64 | Model, tempco at its own best tap |
 |---|---|---|---|---|---|

@@ -194,7 +194,7 @@ The model row (2 mV from -40 to 125 C) is met at every corner. The table gives `
 | Ic fitted within | 1.0 % | 0.8 % | 1.2 % | 1.1 % | 1.1 % |
 | n and Vf of the followers | 0.94, -5.9 mV | 0.95, -6.3 mV | 0.93, -5.7 mV | 0.93, -6.2 mV | 0.88, -5.5 mV |
 
-The transistors' tempco figures here are those of 12 temperatures, as the trim bench takes for a sample, and lie within 0.3 ppm/C of its sweep every 5 C at the corners (README.md). The model lies 0.4 to 0.7 mV below the transistors at 27 C, so its own code is one or two above theirs, and its trimmed tempco runs 1 to 2.4 ppm/C above theirs at their code. The difference is a small slope that the model's branch carries and the transistors do not, within the 0.8 to 1.2 % of the fit of Ic. A fitted n under 1 is not the n of a device. A diode of MN2 alone gives 1.73 at its current, because the followers sit between weak and moderate inversion, and the model with that n missed Ic by 6 % and the transistors by 4.3 mV (doc/failures.md). n and Vf therefore stand as the branch's own terms.
+The transistors' tempco figures here are those of 12 temperatures, as the trim bench takes them in CI, and lie within 0.3 ppm/C of its sweep every 5 C on the extracted macro (doc/datasheet.md). The model lies 0.4 to 0.7 mV below the transistors at 27 C, so its own code is one or two above theirs, and its trimmed tempco runs 1 to 2.4 ppm/C above theirs at their code. The difference is a small slope that the model's branch carries and the transistors do not, within the 0.8 to 1.2 % of the fit of Ic. A fitted n under 1 is not the n of a device. A diode of MN2 alone gives 1.73 at its current, because the followers sit between weak and moderate inversion, and the model with that n missed Ic by 6 % and the transistors by 4.3 mV (doc/failures.md). n and Vf therefore stand as the branch's own terms.
 
 ### Offset budget of the trim
 

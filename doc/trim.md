@@ -43,7 +43,7 @@ The trim bench (armgap/trim_bench.py, a command bench of signoff/armgap_trim.tom
 
 - an operating point at 27 C at codes 0 and 127, and the code nearest the target of 1.2210 V on the line between them, which fails when the target lies outside
 - one more run at that code and at its neighbour on the side of the target, which keeps the nearer of the two
-- DC sweeps from 25 C up and down every 5 C at a corner, and over 12 temperatures for a sample, each held to a transient wake at the corner's temperature within 1 mV
+- DC sweeps from 20 C up and down every 15 C (12 temperatures) in CI, and from 25 C every 5 C in `make trim-codes` and `make datasheet-trim`, each held to a transient wake at the corner's temperature within 1 mV
 
 We set the target from the trim bench's sweeps at the five corners on the previous netlist, as the output at which the worst corner's trimmed tempco is least. The model places the zero-tempco output 8.6 mV lower (doc/model.md).
 
