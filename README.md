@@ -51,7 +51,7 @@ The whole circuit is simulated with every block as transistors, and every block 
 | Power-down current (signoff/armgap_pdctl.toml) | 200 nA | 2.7 nA | ff_hot | extracted PD control | met |
 | VREF at every corner (signoff/armgap_macro.toml) | 1.15 to 1.27 V | 1.2304 to 1.2360 V | ff_cold_highr, tt | extracted macro | met |
 
-The dropout row is the project's own. It keeps the supply at which VREF has moved 1 mV on a slow ramp down at 1.55 V or lower, so that no change raises it. Every configuration of armgap ends SIGNOFF PASS in that run, and signoff/armgap_trim.toml ends SIGNOFF OPEN with its model row alone in signoff/pending. The wake, pulse, ramp and dropout benches also print the peak and dip of every release and the lowest PG, which doc/core.md and the datasheet give at every corner. The aim of a wake peak within 5 % of final is not met at every corner, and signoff/pending says where. The pulse and line benches have no row, so `signoff run` leaves them out, and `make margins` runs them. The configuration of each drawn block, and signoff/armgap_macro.toml for the assembled macro, also hold DRC, LVS and extraction of their cell, and the macro's LEF. Each of them simulates its row with its own cell extracted and the other blocks as schematics, except the macro's, which simulates the extraction of the whole macro. doc/core.md describes the core, its blocks, their layouts and the macro, and doc/failures.md every failed attempt. Everything that is not met or not built is listed in signoff/pending, which CI prints.
+The dropout row is the project's own. It keeps the supply at which VREF has moved 1 mV on a slow ramp down at 1.55 V or lower, so that no change raises it. Every configuration of armgap ends SIGNOFF PASS in the clean-clone run of .ci/run at commit f9e1f24, whose figures the table gives. The wake, pulse, ramp and dropout benches also print the peak and dip of every release and the lowest PG, which doc/core.md and the datasheet give at every corner. The aim of a wake peak within 5 % of final is not met at every corner, and signoff/pending says where. The pulse and line benches have no row, so `signoff run` leaves them out, and `make margins` runs them. The configuration of each drawn block, and signoff/armgap_macro.toml for the assembled macro, also hold DRC, LVS and extraction of their cell, and the macro's LEF. Each of them simulates its row with its own cell extracted and the other blocks as schematics, except the macro's, which simulates the extraction of the whole macro. doc/core.md describes the core, its blocks, their layouts and the macro, and doc/failures.md every failed attempt. Everything that is not met or not built is listed in signoff/pending, which CI prints.
 
 ## armgap_trim
 
@@ -67,44 +67,46 @@ armgap_trim is the second macro, a trimmed and curvature-corrected variant of ar
                 bg_buffer OUT ── VREF ── bg_divider, gain 15/14 ──► FB ──► INN
 ```
 
-The figures below come from `signoff run signoff/armgap_trim.toml`, the run that `make test` makes, here in the clean-clone run of .ci/run at commit 367c1da, at the five locked corners, with the shared blocks drawn and extracted and bg_core_trim, bg_trim, bg_curv and bg_divider as schematics. Every row of the specification is judged at the middle code (64). The worst corner is named.
+The figures below come from `signoff run signoff/armgap_trim.toml`, the run that `make test` makes, here in the clean-clone run of .ci/run at commit f9e1f24, at the five locked corners, with every block drawn and extracted. Every row of the specification is judged at the middle code (64). The worst corner is named.
 
 | Row | Limit | Worst figure | Corner | Status |
 |---|---|---|---|---|
 | VREF at tt | 1.17 to 1.25 V | 1.2230 V | tt | met |
-| VREF at every corner | 1.15 to 1.27 V | 1.2224 to 1.2248 V | ff_cold_highr, ff_hot_low | met |
-| VREF after a 1 ms ramp | 1.15 to 1.27 V | 1.2223 to 1.2248 V | ff_cold_highr, ff_hot_low | met |
-| Box tempco, -40 to 125 C | 60 ppm/C | 12.1 ppm/C | ff_hot | met |
-| Box tempco at tt (stretch) | 30 ppm/C | 8.3 ppm/C | tt | met |
-| Spread, sigma/mean of 30 samples | 0.5 % | 0.416 % | tt | met |
-| PSRR at 10 kHz | 40 dB | 43.0 dB | ss_cold | met |
-| PSRR at DC (stretch) | 55 dB | 43.5 dB | ss_cold | missed, pending |
-| Core loop phase margin | 45 deg | 54.4 deg | ff_hot_low | met |
+| VREF at every corner | 1.15 to 1.27 V | 1.2230 to 1.2245 V | ff_cold_highr, ff_hot_low | met |
+| VREF after a 1 ms ramp | 1.15 to 1.27 V | 1.2230 to 1.2245 V | ff_cold_highr, ff_hot_low | met |
+| Box tempco, -40 to 125 C | 60 ppm/C | 7.0 ppm/C | ff_hot | met |
+| Box tempco at tt (stretch) | 30 ppm/C | 3.2 ppm/C | tt | met |
+| Spread, sigma/mean of 30 samples | 0.5 % | 0.487 % | tt | met |
+| PSRR at 10 kHz | 40 dB | 41.8 dB | ss_cold | met |
+| PSRR at DC (stretch) | 55 dB | 43.2 dB | ss_cold | missed, pending |
+| Core loop phase margin | 45 deg | 54.3 deg | ff_hot_low | met |
 | Buffer phase margin | 45 deg | 55.4 deg | ff_hot_low | met |
-| Settling after PD release | 20 us | 12.3 us | ff_cold_highr | met |
-| Settling from a 10 us supply ramp | 20 us | 16.5 us | ff_cold_highr | met |
-| Supply current, less the load | 40 uA | 35.7 uA | tt | met |
-| Power-down current | 200 nA | 9.8 nA | ff_hot | met |
-| Model against transistors | 2 mV | not measured | | pending, its bench comes with the drawn blocks |
-| VREF at codes 0 and 127 | 1.15 to 1.27 V | 1.1835 to 1.2650 V | ff_hot_low code=0, ff_hot_low code=127 | met |
-| Settling after PD release, codes 0 and 127 | 20 us | 8.4 us | ss_cold code=127 | met |
+| Settling after PD release | 20 us | 12.8 us | ff_cold_highr | met |
+| Settling from a 10 us supply ramp | 20 us | 16.9 us | ss_cold | met |
+| Supply current, less the load | 40 uA | 35.6 uA | tt | met |
+| Power-down current | 200 nA | 10.0 nA | ff_hot | met |
+| Model against transistors, -40 to 125 C | 2 mV | 0.73 mV | ff_hot | met |
+| Trimmed tempco at each corner (stretch) | 5 ppm/C | 8.8 ppm/C | ss_cold | missed, pending |
+| Trimmed VREF against the target | 0.5 steps | 0.32 steps | ff_hot | met |
+| Trimmed tempco of each of 30 samples | 60 ppm/C | 36.6 ppm/C | tt | met |
+| Trimmed VREF against the target, 30 samples | 0.5 steps | 0.49 steps | tt | met |
+| VREF at codes 0 and 127 | 1.15 to 1.27 V | 1.1833 to 1.2647 V | ff_hot_low code=0, ff_hot_low code=127 | met |
+| Settling after PD release, codes 0 and 127 | 20 us | 9.2 us | ss_cold code=0 | met |
 | Buffer phase margin, codes 0 and 127 | 45 deg | 54.5 deg | ff_hot_low code=0 | met |
-| Trimmed tempco at each corner (stretch) | 5 ppm/C | 5.9 ppm/C | ss_cold | missed, pending |
-| Trimmed VREF against the target | 0.5 steps | 0.47 steps | ss_cold | met |
-| Trimmed tempco of each of 30 samples | 60 ppm/C | 46.0 ppm/C | tt | met |
-| Trimmed VREF against the target, 30 samples | 0.5 steps | 0.46 steps | tt | met |
 
-The trim bench computes the code at each corner from the two end codes and confirms it against its neighbour, and then sweeps the output at that code every 15 C in CI (every 5 C in `make trim-codes` and `make datasheet-trim`). The model's figures are those of `make trim-design` (doc/model.md), with ideal-follower terms replaced by the weak-inversion law.
+Every configuration of both macros ends SIGNOFF PASS in that run, the faults of both included: the crossed taps fail LVS of signoff/armgap_taps.toml, and the follower on the PTAT unit, planted in the schematic and the layout of bg_curv alike, fails the tempco row. The stretch rows do not gate, and signoff/pending carries the two that are missed. signoff/armgap_core_trim.toml, armgap_taps.toml, armgap_curv.toml and armgap_divider.toml judge one locked row each with their block extracted, and signoff/armgap_trim_macro.toml judges DRC, LVS, extraction and the LEF of the assembled macro and vref_all on its extraction (1.2230 to 1.2245 V). Magic's antenna check finds no violation in either macro. The spread of 0.487 % lies close to the limit on these 30 samples, and a run of 200 samples has not been made for the variant.
 
-| Corner | Code | Trimmed VREF at 27 C | Trimmed tempco | Tempco at code 64 | Model, tempco at its own best tap |
-|---|---|---|---|---|---|
-| tt | 60 | 1.2211 V | 4.1 ppm/C | 8.3 ppm/C | 0.6 ppm/C |
-| ss_cold | 60 | 1.2212 V | 5.9 ppm/C | 5.5 ppm/C | 0.7 ppm/C |
-| ff_hot | 59 | 1.2210 V | 5.5 ppm/C | 12.1 ppm/C | 0.5 ppm/C |
-| ff_hot_low | 58 | 1.2210 V | 3.1 ppm/C | 9.6 ppm/C | 0.5 ppm/C |
-| ff_cold_highr | 60 | 1.2212 V | 4.0 ppm/C | 7.5 ppm/C | 0.9 ppm/C |
+The trim bench computes the code at each corner from the two end codes and confirms it against its neighbour, and then sweeps the output at that code every 15 C in CI (every 5 C in `make trim-codes` and `make datasheet-trim`). The model bench (doc/model.md) fits the model at each corner and compares it with the transistors at their code.
 
-The 30 mismatch samples at tt, each trimmed to its own code, show a trimmed tempco of 12.9 ppm/C on average with a sigma of 10.4 ppm/C, from 3.9 to 46.0 ppm/C, against the model's 8.7 ppm/C per sigma of the slope that a trim at 27 C leaves from the flat offsets of the mirror, the sense pair and the buffer. The stretch aim of 5 ppm/C is met at three corners and missed at two, because the zero-tempco outputs of the corners spread by about 2 mV about the one target, and signoff/pending holds it with its best figure.
+| Corner | Code | Trimmed VREF at 27 C | Trimmed tempco | Tempco at code 64 | Model, largest error | Model, its own code |
+|---|---|---|---|---|---|---|
+| tt | 60 | 1.2211 V | 4.98 ppm/C | 3.2 ppm/C | 0.60 mV | 61 |
+| ss_cold | 60 | 1.2208 V | 8.83 ppm/C | 4.4 ppm/C | 0.46 mV | 61 |
+| ff_hot | 58 | 1.2208 V | 4.36 ppm/C | 7.0 ppm/C | 0.73 mV | 60 |
+| ff_hot_low | 57 | 1.2209 V | 6.55 ppm/C | 4.6 ppm/C | 0.54 mV | 58 |
+| ff_cold_highr | 59 | 1.2210 V | 7.38 ppm/C | 3.0 ppm/C | 0.72 mV | 60 |
+
+The 30 mismatch samples at tt, each trimmed to its own code, show a trimmed tempco of 15.1 ppm/C on average with a sigma of 9.5 ppm/C, from 2.9 to 36.6 ppm/C, against the model's 9.3 ppm/C per sigma of the slope that a trim at 27 C leaves from the flat offsets of the mirror, the sense pair, the buffer and the branch. The stretch aim of 5 ppm/C is met at tt and ff_hot and missed at three corners. The target of 1.2210 V was set on the schematic blocks, and with the blocks drawn the tempco at code 64 (1.2230 V) lies under 5 ppm/C at four corners, so the zero-tempco output has moved up by about 2 mV, and a target set again on the drawn macro is the next attempt at the stretch aim.
 
 ## Use
 

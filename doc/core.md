@@ -284,7 +284,7 @@ The wire loads of the schematics are gone from every block, because the extracte
 
 ## Macro
 
-layout/armgap.py (`make macro`) places the seven drawn blocks by reference into the cell armgap, 605.3 by 326.9 um, and writes build/macro/armgap.gds. bg_mirror, bg_buffer, bg_startup and bg_pdctl form the upper row and bg_sense, bg_core and bg_amp the lower row, 12 um apart, with a channel of met4 trunks between the rows, one a net. Every port of a block drops on a straight met3 track from its own met2 bus (through a via1 where the port is on met1) to its trunk. The script picks, for each port, the place on its bus nearest its label where the via stack lands on the bus, the track keeps clear of the block's own met3 and of every other track, and a met1 port's met2 pad keeps clear of the block's met2. The joins of armgap_open are in the script's own table (PG_AMP on PG, INP on VR, INN and OUT on VREF, the buffer's PD on PDI). VDD and VSS are trunks of 3 um and the others 0.6 um. The pins VDD, VSS, PD and VREF are on met4 at the left edge, and every inner net keeps its name as a met4 label on its trunk. Magic's LEF writer (layout/lef.tcl) then writes build/macro/armgap.lef from the GDS, with the supplies marked as power and ground.
+layout/armgap.py (`make macro`) places the seven drawn blocks by reference into the cell armgap, 605.3 by 326.9 um, and writes build/macro/armgap.gds. bg_pdctl, bg_mirror, bg_buffer and bg_startup form the upper row and bg_sense, bg_core and bg_amp the lower row, 12 um apart, with a channel of met4 trunks between the rows, one a net. Every port of a block drops on a straight met3 track from its own met2 bus (through a via1 where the port is on met1) to its trunk. The script picks, for each port, the place on its bus nearest its label where the via stack lands on the bus, the track keeps clear of the block's own met3 and of every other track, and a met1 port's met2 pad keeps clear of the block's met2. The joins of armgap_open are in the script's own table (PG_AMP on PG, INP on VR, INN and OUT on VREF, the buffer's PD on PDI). VDD and VSS are trunks of 3 um and the others 0.6 um. The pins VDD, VSS, PD and VREF are on met4 at the left edge, and every inner net keeps its name as a met4 label on its trunk. Magic's LEF writer (layout/lef.tcl) then writes build/macro/armgap.lef from the GDS, with the supplies marked as power and ground. bg_pdctl sits first in the upper row, next to the pins, because the PD trunk ends on gates alone, and across the whole row it broke the antenna ratio of met4 (doc/failures.md). Magic's antenna check of the macro (layout/antenna.tcl) runs in `make test`.
 
 ![armgap layout](armgap_layout.png)
 

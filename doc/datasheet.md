@@ -61,13 +61,13 @@ signoff/armgap_macro.toml runs the wake bench on the extraction of the whole ass
 
 | Corner | VREF | Settling after release | Wake peak | Supply current, less the load | Power-down current |
 |---|---|---|---|---|---|
-| tt | 1.2360 V | 6.2 us | 1.4 % | 37.8 uA | 0.42 nA |
-| ss_cold | 1.2323 V | 8.8 us | 3.8 % | 26.9 uA | 0.39 nA |
-| ff_hot | 1.2335 V | 4.8 us | 3.0 % | 54.9 uA | 1.8 nA |
-| ff_hot_low | 1.2332 V | 5.6 us | 6.8 % | 54.1 uA | 1.8 nA |
-| ff_cold_highr | 1.2304 V | 7.5 us | 18.1 % | 27.5 uA | 0.38 nA |
+| tt | 1.2360 V | 6.2 us | 1.7 % | 37.8 uA | 1.5 nA |
+| ss_cold | 1.2323 V | 8.8 us | 5.4 % | 26.9 uA | 1.3 nA |
+| ff_hot | 1.2335 V | 5.0 us | 3.7 % | 54.9 uA | 1.9 nA |
+| ff_hot_low | 1.2332 V | 5.8 us | 8.0 % | 54.1 uA | 1.8 nA |
+| ff_cold_highr | 1.2304 V | 7.4 us | 17.8 % | 27.5 uA | 1.3 nA |
 
-The wiring between the blocks leaves VREF and the currents as they are on the extracted blocks, lengthens the settling by up to 0.4 us and raises the second wake peak at ff_cold_highr from 15.0 to 18.1 %.
+The figures are those of the clean-clone run of .ci/run at commit f9e1f24, whose wake bench holds PD high for 8 us, releases it, asserts it from 27 to 33 us and releases it again. The power-down current of the second window, 6 us after PD rose, is the larger. The wiring between the blocks leaves VREF and the currents as they are on the extracted blocks, lengthens the settling by up to 0.5 us and raises the second wake peak at ff_cold_highr from 14.5 to 17.8 %.
 
 ## Output against temperature and supply
 
@@ -101,13 +101,13 @@ The supply is ramped down from 1.98 V to 1.3 V over 2 ms with PD low, and the ta
 
 | Corner | Supply current, less the load | Power-down current |
 |---|---|---|
-| tt | 37.8 uA | 0.36 nA |
-| ss_cold | 26.9 uA | 0.33 nA |
+| tt | 37.8 uA | 1.3 nA |
+| ss_cold | 26.9 uA | 1.1 nA |
 | ff_hot | 54.9 uA | 1.8 nA |
 | ff_hot_low | 54.1 uA | 1.8 nA |
-| ff_cold_highr | 27.5 uA | 0.33 nA |
+| ff_cold_highr | 27.5 uA | 1.1 nA |
 
-The supply current row is specified at tt alone. At 125 C on the fast corners it rises to 55 uA, because the branch currents are PTAT. The power-down current is the larger of the two power-down windows of the wake bench.
+The supply current row is specified at tt alone. At 125 C on the fast corners it rises to 55 uA, because the branch currents are PTAT. The power-down current is the larger of the two power-down windows of the wake bench, whose second window reads it 6 us after PD rose, in the clean-clone run at commit f9e1f24. After 20 us of power-down, as the bench held it before, it read 0.33 to 0.36 nA at the cold and typical corners.
 
 ## Start-up and power-down timing
 
@@ -115,11 +115,13 @@ Settling is counted until VREF stays within 0.5 % of its final value, from the P
 
 | Corner | Settling after release | Wake peak | Settling after the pulse | Pulse peak | Settling from the ramp | Ramp peak | Lowest PG |
 |---|---|---|---|---|---|---|---|
-| tt | 6.1 us | 1.9 % | 5.9 us | 3.0 % | 14.1 us | 1.8 % | -6 mV |
-| ss_cold | 8.9 us | 4.7 % | 8.3 us | 3.1 % | 16.1 us | 1.9 % | +91 mV |
-| ff_hot | 4.7 us | 2.9 % | 3.9 us | 12.1 % | 11.6 us | 21.2 % | -7 mV |
-| ff_hot_low | 5.4 us | 6.6 % | 5.4 us | 12.5 % | 13.1 us | 11.9 % | -7 mV |
-| ff_cold_highr | 7.1 us | 15.0 % | 5.9 us | 7.5 % | 13.3 us | 0.1 % | +42 mV |
+| tt | 6.1 us | 2.4 % | 5.9 us | 3.0 % | 14.1 us | 1.8 % | -6 mV |
+| ss_cold | 8.9 us | 4.8 % | 8.3 us | 3.1 % | 16.1 us | 1.9 % | +93 mV |
+| ff_hot | 4.8 us | 3.5 % | 3.9 us | 12.1 % | 11.6 us | 21.2 % | -7 mV |
+| ff_hot_low | 5.7 us | 7.8 % | 5.4 us | 12.5 % | 13.1 us | 11.9 % | -7 mV |
+| ff_cold_highr | 7.1 us | 14.5 % | 5.9 us | 7.5 % | 13.3 us | 0.1 % | +43 mV |
+
+The wake and ramp figures are those of the clean-clone run at commit f9e1f24, and the pulse figures those of `make margins`. The wake bench now asserts PD for 6 us between its two releases (20 us before), and the peaks of its second release differ from those after the longer power-down by up to 1.2 points.
 
 A wake peak within 5 % of final is an aim of the design, not a row, and it is missed at ff_hot_low and ff_cold_highr and after the pulse at ff_hot, ff_hot_low and ff_cold_highr. doc/core.md explains the overshoot, and signoff/pending carries it.
 
@@ -188,7 +190,7 @@ The drawn blocks are 2 to 7 times the area of their devices, because they also h
 | Pulse timing and peaks, line bench | `make margins` on this revision |
 | Drawn area | the signoff runs of the drawn blocks and of the macro in `make test` |
 | Device area | `make area`, from the netlists in spice/ |
-| Plots | `make plots` on this revision (layout plots `make layout-plot`) |
+| Plots | `make plots` (layout plots `make layout-plot`), the wake plot with the earlier timing of the wake bench, whose first release is the same |
 
 # armgap_trim
 

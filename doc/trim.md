@@ -64,40 +64,43 @@ The layout fault of the variant, tests/faults/crossed_taps.patch, crosses taps 4
 
 ## Results
 
-Every figure here comes from `signoff run signoff/armgap_trim.toml` in `make test`, in the clean-clone run of .ci/run at commit 367c1da (README.md gives every row), with the shared blocks extracted and the new blocks as schematics.
+Every figure here comes from `signoff run signoff/armgap_trim.toml` in `make test`, in the clean-clone run of .ci/run at commit f9e1f24 (README.md gives every row), with every block drawn and extracted. The datasheet gives the same benches on the extraction of the whole macro.
 
 | Corner | Code | VREF at 27 C | Trimmed tempco | Tempco at code 64 | VREF at codes 0 and 127 | Step |
 |---|---|---|---|---|---|---|
-| tt | 60 | 1.2211 V | 4.1 ppm/C | 8.3 ppm/C | 1.1922, 1.2534 V | 0.482 mV |
-| ss_cold | 60 | 1.2212 V | 5.9 ppm/C | 5.5 ppm/C | 1.1923, 1.2535 V | 0.482 mV |
-| ff_hot | 59 | 1.2210 V | 5.5 ppm/C | 12.1 ppm/C | 1.1925, 1.2537 V | 0.482 mV |
-| ff_hot_low | 58 | 1.2210 V | 3.1 ppm/C | 9.6 ppm/C | 1.1930, 1.2542 V | 0.482 mV |
-| ff_cold_highr | 60 | 1.2212 V | 4.0 ppm/C | 7.5 ppm/C | 1.1923, 1.2534 V | 0.481 mV |
+| tt | 60 | 1.2211 V | 4.98 ppm/C | 3.2 ppm/C | 1.1922, 1.2534 V | 0.482 mV |
+| ss_cold | 60 | 1.2208 V | 8.83 ppm/C | 4.4 ppm/C | 1.1919, 1.2531 V | 0.482 mV |
+| ff_hot | 58 | 1.2208 V | 4.36 ppm/C | 7.0 ppm/C | 1.1929, 1.2541 V | 0.482 mV |
+| ff_hot_low | 57 | 1.2209 V | 6.55 ppm/C | 4.6 ppm/C | 1.1934, 1.2546 V | 0.482 mV |
+| ff_cold_highr | 59 | 1.2210 V | 7.38 ppm/C | 3.0 ppm/C | 1.1926, 1.2537 V | 0.481 mV |
 
-The trimmed tempco is under 5 ppm/C at three corners and above it at two, against the model's 0.5 to 0.9 ppm/C at its own best tap. The residual is a slope at ss_cold and ff_hot, because the output at which each corner has no slope lies about 1 mV above the target at ss_cold and 1 mV below it at ff_hot, and one target serves every corner. The base current of the pnps, whose beta runs from 14.7 (ff) to 23.4 (ss) at 27 C, moves that output from corner to corner in the model too. The code lands within 0.5 steps of the target everywhere, and the end codes span about ±30 mV about it.
+The trimmed tempco is under 5 ppm/C at tt and ff_hot and above it at three corners. The target of 1.2210 V was set on the schematics of the new blocks, where the trimmed tempco was 3.1 to 5.9 ppm/C. With the blocks drawn, the output at code 64 (1.2230 V) holds 3.0 to 4.6 ppm/C at four corners, so the zero-tempco output has moved up by about 2 mV, and the trim at 27 C now leaves a slope. At ss_cold the trimmed output falls by 1.8 mV from -40 to 100 C, against 1.2 mV on the schematics. The code lands within 0.33 steps of the target everywhere, and the end codes span about ±30 mV about it.
 
-At the middle code, untrimmed, the spread of the 30 samples is 0.416 % sigma/mean, and the tempco 5.5 to 12.1 ppm/C. Each sample trimmed to its own code (codes 33 to 75) shows a trimmed tempco of 12.9 ppm/C on average, with a sigma of 10.4 ppm/C and a worst sample of 46.0 ppm/C. The model's offset budget expects 8.7 ppm/C per sigma of slope (doc/model.md). A box tempco is a magnitude on top of the curvature that is left, so its mean and sigma both come out larger than the slope's sigma would suggest, and the worst sample, trimmed to a low code, carries the largest flat offset of the 30. Every sample stays inside the 60 ppm/C of the specification, and every sample lands within half a step of the target.
+At the middle code, untrimmed, the spread of the 30 samples is 0.487 % sigma/mean, close to the 0.5 % limit (0.416 % on the schematics, with other draws for the new instances), and the tempco 3.0 to 7.0 ppm/C. Each sample trimmed to its own code (codes 28 to 82) shows a trimmed tempco of 15.1 ppm/C on average, with a sigma of 9.5 ppm/C and a worst sample of 36.6 ppm/C. The model's offset budget expects 9.3 ppm/C per sigma of slope, and its draws 8.2 ppm/C on average (doc/model.md). Every sample stays inside the 60 ppm/C of the specification, and every sample lands within half a step of the target.
 
-The supply current at tt is 35.7 uA, and the power-down current at most 9.8 nA (ff_hot), of which the 254 switches and seven inverters of bg_trim add a few nanoamperes at ff_hot. The wake settles within 12.3 us and the ramp within 16.5 us, both at ff_cold_highr. Rejection at 10 kHz is lowest at ss_cold (43.0 dB), where bg_curv and the wells of the tree carry the supply onto the taps, and the stretch row at DC is missed there (43.5 dB).
+The supply current at tt is 35.6 uA, and the power-down current at most 10.0 nA (ff_hot). The wake settles within 12.8 us at ff_cold_highr and the ramp within 16.9 us at ss_cold. Rejection at 10 kHz is lowest at ss_cold (41.8 dB), where bg_curv and the wells of the tree carry the supply onto the taps, and the stretch row at DC is missed there (43.2 dB).
 
-The end codes are judged at tt, ss_cold and ff_hot_low in CI, and `make trim-codes` runs them at every corner. The circuit fault of the variant, MN2 with its gate on the PTAT diode (tests/faults/curvature_follower_on_ptat_unit.patch), loses the correction and fails the tempco row at every corner.
+The end codes are judged at tt, ss_cold and ff_hot_low in CI, and `make trim-codes` runs them at every corner. The circuit fault of the variant, MN2 with its gate on the PTAT diode, planted in the schematic and in layout/bg_curv.py, fails the tempco row, and the layout fault, two taps crossed in layout/bg_trim.py, fails LVS of signoff/armgap_taps.toml.
 
 ## Run time
 
-Both macros' configurations run in full in CI. The clean-clone run of .ci/run at commit c46c12e took 24.4 minutes on this machine (setup 40 s, pytest 23 s, sign-off of every configuration 1400 s), within the 25 minutes that CI is allowed. Every configuration of armgap ended SIGNOFF PASS, both faults of armgap included, and signoff/armgap_trim.toml SIGNOFF OPEN with its model row alone open. The table gives the CPU minutes of that run by configuration and bench, from `make run-time`, which the CI log prints. Each run is one ngspice process on one thread, timed from its first file to its last, so runs that share the machine read longer than they would alone.
+Every configuration of both macros runs in full in CI. The clean-clone run of .ci/run at commit f9e1f24 took 33.6 minutes on this machine (setup 59 s, pytest 44 s, sign-off of every configuration 1911 s), over the 30 minutes that CI is allowed, and every configuration ended SIGNOFF PASS. Its processes used 229 CPU minutes. The table gives the CPU minutes of that run by configuration and bench, from `make run-time`, which the CI log prints. Each run is one ngspice process on one thread, timed from its first file to its last, so runs that share the machine read longer than they would alone, and the eleven processes at the start shared eight cores.
 
 | Configuration | Bench | Runs | CPU minutes |
 |---|---|---|---|
-| armgap | wake | 35 | 24.0 |
-| armgap | faults | 10 | 23.4 |
-| armgap | model | 5 | 16.9 |
-| armgap | tempco | 5 | 16.3 |
-| armgap | all | 92 | 87.1 |
-| armgap_trim | trim | 35 | 44.8 |
-| armgap_trim | wake | 41 | 26.1 |
-| armgap_trim | tempco | 5 | 6.2 |
-| armgap_trim | faults | 5 | 3.3 |
-| armgap_trim | all | 123 | 89.8 |
-| every configuration | all | | 205.2 |
+| armgap | faults | 10 | 22.2 |
+| armgap | wake | 35 | 15.0 |
+| armgap | model | 5 | 8.3 |
+| armgap | tempco | 5 | 4.9 |
+| armgap | all | 92 | 56.3 |
+| armgap_trim | trim | 35 | 86.2 |
+| armgap_trim | model | 5 | 25.9 |
+| armgap_trim | wake | 41 | 22.5 |
+| armgap_trim | tempco | 5 | 13.6 |
+| armgap_trim | faults | 5 | 9.3 |
+| armgap_trim | all | 132 | 180.8 |
+| armgap_trim_macro | all | 7 | 4.4 |
+| armgap_core_trim, armgap_curv, armgap_taps, armgap_divider | all | 28 | 13.3 |
+| every configuration | all | | 276.7 |
 
-The first clean-clone run of the variant took 29 minutes, with one of armgap's faults failing at once because its patch no longer applied (doc/failures.md). We then set the trim codes by altering the pin sources in place, because alterparam needs a reset that parses the whole netlist again, which cost more than the operating points themselves, and the model bench of armgap alters its supply in place for the same reason, with the same figures. The configurations run side by side, armgap with the most cores, because signoff runs the faults of a configuration one at a time, and armgap's two (tempco and the model bench, each at five corners) form the longest chain.
+The trimmed variant ends last, after about 31 minutes on six processes, and a third of all the CPU time goes into its trim bench, where most operating points of the 35 runs need gmin stepping at the reltol of 1e-5 that the sweeps keep. Three runs were recorded (doc/failures.md): 40 minutes with armgap's benches as DC sweeps, which also lost a fault, 39 minutes with them as transients again with a longer largest step, and 33.6 minutes with the trim bench sweeping every 15 C at the corners, the variant's wake stepping up to 40 ns and the variant on six processes. signoff/pending carries the run time with these figures. The next steps are one ngspice process a trim run in place of three, and operating points that converge without gmin stepping.
