@@ -94,6 +94,8 @@ spread-groups: setup
 # 200 samples put the spread within about 5 % of its sigma, against about 13 % for the 30 of the row.
 spread-long: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/armgap.toml wake --corner tt --samples 200 -j 6 --out build/spread_long
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/armgap_trim.toml wake --corner tt --samples 200 -j 6 \
+	  --out build/trim_spread_long
 
 # CORNERS OUTSIDE CI
 # The crossing configuration adds three corners to the locked five. signoff run judges every row at

@@ -94,7 +94,7 @@ The figures below come from `signoff run signoff/armgap_trim.toml`, the run that
 | Settling after PD release, codes 0 and 127 | 20 us | 9.2 us | ss_cold code=0 | met |
 | Buffer phase margin, codes 0 and 127 | 45 deg | 54.5 deg | ff_hot_low code=0 | met |
 
-Every configuration of both macros ends SIGNOFF PASS in that run, the faults of both included: the crossed taps fail LVS of signoff/armgap_taps.toml, and the follower on the PTAT unit, planted in the schematic and the layout of bg_curv alike, fails the tempco row. The stretch rows do not gate, and signoff/pending carries the two that are missed. signoff/armgap_core_trim.toml, armgap_taps.toml, armgap_curv.toml and armgap_divider.toml judge one locked row each with their block extracted, and signoff/armgap_trim_macro.toml judges DRC, LVS, extraction and the LEF of the assembled macro and vref_all on its extraction (1.2230 to 1.2245 V). Magic's antenna check finds no violation in either macro. The spread of 0.487 % lies close to the limit on these 30 samples, and a run of 200 samples has not been made for the variant.
+Every configuration of both macros ends SIGNOFF PASS in that run, the faults of both included: the crossed taps fail LVS of signoff/armgap_taps.toml, and the follower on the PTAT unit, planted in the schematic and the layout of bg_curv alike, fails the tempco row. The stretch rows do not gate, and signoff/pending carries the two that are missed. signoff/armgap_core_trim.toml, armgap_taps.toml, armgap_curv.toml and armgap_divider.toml judge one locked row each with their block extracted, and signoff/armgap_trim_macro.toml judges DRC, LVS, extraction and the LEF of the assembled macro and vref_all on its extraction (1.2230 to 1.2245 V). Magic's antenna check finds no violation in either macro. The spread of 0.487 % on these 30 samples lies close to the limit, and `make spread-long` at commit 5c2fa07 gives 0.435 % (sigma 5.3 mV) on 200 samples, every one of which settles after both releases, in 4.6 to 7.3 us.
 
 The trim bench computes the code at each corner from the two end codes and confirms it against its neighbour, and then sweeps the output at that code every 15 C in CI (every 5 C in `make trim-codes` and `make datasheet-trim`). The model bench (doc/model.md) fits the model at each corner and compares it with the transistors at their code.
 
@@ -117,7 +117,7 @@ make wake    # the wake bench at tt: output voltage, settling time and supply cu
 make test    # the Python tests, signoff on every configuration, then the pending list
 ```
 
-`make wake CORNER=ss_cold` runs another corner. `make layout` draws the eleven blocks of both macros into build/layout, `make macro` assembles them into build/macro/armgap.gds and build/macro/armgap_trim.gds and writes build/macro/armgap.lef and build/macro/armgap_trim.lef, and `make layout-plot` draws their PNGs in doc/. `make crossings` judges every row at the locked corners and the three crossings of benches/crossings/armgap_crossings.toml (ss_cold_lowr, ss_hot_low, tt_hot_low), and runs the pulse and line benches at the crossings. `make margins` runs the pulse and line benches at the five locked corners, `make spread-long` runs 200 mismatch samples of the wake bench at tt, and `make spread-groups` splits the spread by device group. `make sizes` prints every device size with the figure that set it, from the gm/ID and Vbe tables that `make tables` builds into build/tables. `make model` runs the model bench at the five corners, `make derivation` prints the stable-point table of doc/model.md from it, `make trim-design` prints the design figures of armgap_trim from the same fits, `make trim-codes` runs both end codes of armgap_trim at every corner and its 30 trimmed samples every 5 C, `make datasheet-trim` runs the benches of the armgap_trim datasheet on the extracted macro and draws its plots, `make run-time` prints the CPU minutes of the last signoff runs by configuration and bench, `make plots` remakes the plots of the datasheet from simulation, and `make area` prints the device area of each block.
+`make wake CORNER=ss_cold` runs another corner. `make layout` draws the eleven blocks of both macros into build/layout, `make macro` assembles them into build/macro/armgap.gds and build/macro/armgap_trim.gds and writes build/macro/armgap.lef and build/macro/armgap_trim.lef, and `make layout-plot` draws their PNGs in doc/. `make crossings` judges every row at the locked corners and the three crossings of benches/crossings/armgap_crossings.toml (ss_cold_lowr, ss_hot_low, tt_hot_low), and runs the pulse and line benches at the crossings. `make margins` runs the pulse and line benches at the five locked corners, `make spread-long` runs 200 mismatch samples of the wake bench at tt for each macro, and `make spread-groups` splits the spread by device group. `make sizes` prints every device size with the figure that set it, from the gm/ID and Vbe tables that `make tables` builds into build/tables. `make model` runs the model bench at the five corners, `make derivation` prints the stable-point table of doc/model.md from it, `make trim-design` prints the design figures of armgap_trim from the same fits, `make trim-codes` runs both end codes of armgap_trim at every corner and its 30 trimmed samples every 5 C, `make datasheet-trim` runs the benches of the armgap_trim datasheet on the extracted macro and draws its plots, `make run-time` prints the CPU minutes of the last signoff runs by configuration and bench, `make plots` remakes the plots of the datasheet from simulation, and `make area` prints the device area of each block.
 
 ## Views
 

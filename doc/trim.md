@@ -76,7 +76,7 @@ Every figure here comes from `signoff run signoff/armgap_trim.toml` in `make tes
 
 The trimmed tempco is under 5 ppm/C at tt and ff_hot and above it at three corners. The target of 1.2210 V was set on the schematics of the new blocks, where the trimmed tempco was 3.1 to 5.9 ppm/C. With the blocks drawn, the output at code 64 (1.2230 V) holds 3.0 to 4.6 ppm/C at four corners, so the zero-tempco output has moved up by about 2 mV, and the trim at 27 C now leaves a slope. At ss_cold the trimmed output falls by 1.8 mV from -40 to 100 C, against 1.2 mV on the schematics. The code lands within 0.33 steps of the target everywhere, and the end codes span about ±30 mV about it.
 
-At the middle code, untrimmed, the spread of the 30 samples is 0.487 % sigma/mean, close to the 0.5 % limit (0.416 % on the schematics, with other draws for the new instances), and the tempco 3.0 to 7.0 ppm/C. Each sample trimmed to its own code (codes 28 to 82) shows a trimmed tempco of 15.1 ppm/C on average, with a sigma of 9.5 ppm/C and a worst sample of 36.6 ppm/C. The model's offset budget expects 9.3 ppm/C per sigma of slope, and its draws 8.2 ppm/C on average (doc/model.md). Every sample stays inside the 60 ppm/C of the specification, and every sample lands within half a step of the target.
+At the middle code, untrimmed, the spread of the 30 samples is 0.487 % sigma/mean, close to the 0.5 % limit (0.416 % on the schematics, with other draws for the new instances), and 200 samples of `make spread-long` at commit 5c2fa07 give 0.435 %. The tempco at the middle code is 3.0 to 7.0 ppm/C. Each sample trimmed to its own code (codes 28 to 82) shows a trimmed tempco of 15.1 ppm/C on average, with a sigma of 9.5 ppm/C and a worst sample of 36.6 ppm/C. The model's offset budget expects 9.3 ppm/C per sigma of slope, and its draws 8.2 ppm/C on average (doc/model.md). Every sample stays inside the 60 ppm/C of the specification, and every sample lands within half a step of the target.
 
 The supply current at tt is 35.6 uA, and the power-down current at most 10.0 nA (ff_hot). The wake settles within 12.8 us at ff_cold_highr and the ramp within 16.9 us at ss_cold. Rejection at 10 kHz is lowest at ss_cold (41.8 dB), where bg_curv and the wells of the tree carry the supply onto the taps, and the stretch row at DC is missed there (43.2 dB).
 
