@@ -160,15 +160,15 @@ test: tables
 	@$(call STAGE,run time,$(MAKE) --no-print-directory run-time)
 	@$(call STAGE,pending,$(MAKE) --no-print-directory pending)
 
-# The configurations run in three streams on eight processes: the trimmed variant on five; armgap on
-# two and then the blocks of the variant one after another on two; and armgap's blocks one after another
-# on one and then the antenna checks. Eleven to thirteen processes on the eight cores slowed every run
-# by up to 2.4 times. Each run writes its own log, and every log is printed in the order of the list
-# once all have ended.
+# The configurations run side by side on eleven processes at the start: the trimmed variant on six,
+# armgap on two, the blocks of the variant one after another on two, and armgap's blocks one after
+# another on one and then the antenna checks. The trimmed variant holds the most runs and ends last,
+# so it has the most. Thirteen processes on the eight cores slowed every run by up to 2.4 times. Each
+# run writes its own log, and every log is printed in the order of the list once all have ended.
 CONFIGS := armgap_trim armgap $(filter-out armgap_trim armgap,$(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))))
 TRIM_BLOCKS := armgap_trim_macro armgap_core_trim armgap_curv armgap_taps armgap_divider
 SIGNOFF_LOGS := build/signoff_logs
-JOBS_armgap_trim := 5
+JOBS_armgap_trim := 6
 JOBS_armgap := 2
 $(foreach config,$(TRIM_BLOCKS),$(eval JOBS_$(config) := 2))
 
@@ -176,14 +176,13 @@ signoff: setup macro
 	rm -rf $(SIGNOFF_LOGS)
 	mkdir -p $(SIGNOFF_LOGS)
 	rm -f $(ANTENNA_LOGS)
-	status=0; $(MAKE) --no-print-directory -j 3 -k $(SIGNOFF_LOGS)/armgap_trim.log $(SIGNOFF_LOGS)/after_armgap \
-	  $(SIGNOFF_LOGS)/blocks || status=1; \
+	status=0; $(MAKE) --no-print-directory -j 4 -k $(SIGNOFF_LOGS)/armgap_trim.log $(SIGNOFF_LOGS)/armgap.log \
+	  $(SIGNOFF_LOGS)/trim_blocks $(SIGNOFF_LOGS)/blocks || status=1; \
 	for config in $(CONFIGS); do cat $(SIGNOFF_LOGS)/$$config.log; done; \
 	for log in $(ANTENNA_LOGS); do cat $$log 2>/dev/null || echo "$$log: antenna check failed"; done; exit $$status
 
-$(SIGNOFF_LOGS)/after_armgap:
-	status=0; $(MAKE) --no-print-directory $(SIGNOFF_LOGS)/armgap.log || status=1; \
-	for config in $(filter $(TRIM_BLOCKS),$(CONFIGS)); do \
+$(SIGNOFF_LOGS)/trim_blocks:
+	status=0; for config in $(filter $(TRIM_BLOCKS),$(CONFIGS)); do \
 	  $(MAKE) --no-print-directory $(SIGNOFF_LOGS)/$$config.log || status=1; \
 	done; exit $$status
 
