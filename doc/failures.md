@@ -287,4 +287,4 @@ To cut the run time of CI, armgap's tempco bench and the macro part of its model
 
 ## Time of the clean-clone run
 
-The first clean-clone run with the drawn variant took 40 minutes. Its configurations ran on up to 13 processes at once on 8 cores, every run took up to 2.4 times as long as alone, and the trimmed variant, the largest, then ran alone on five processes for its last 20 minutes. The second, with the transient benches of armgap stepping up to 200 ns and armgap's slow ramp at 500 ns as the variant's is, passed every configuration in 39 minutes, and its processes used 237 CPU minutes in all, a third of them in the trim bench. The third, with the trim bench sweeping every 15 C at the corners as for the samples (the full sweep every 5 C stays in `make trim-codes` and `make datasheet-trim`), the variant's wake bench letting its step grow to 40 ns and the variant on six processes, passed every configuration in 33.6 minutes and 229 CPU minutes. The variant ends last, and its trim bench alone reads 86 CPU minutes, most of it in operating points that need gmin stepping. A fourth run held the sign-off to eight processes in three streams (the variant on five, armgap and then the variant's blocks on two, armgap's blocks and the antenna checks on one), and the variant's trim bench had reached only 25 of its 35 runs after 26 minutes, against 31 of 35 after 26 minutes in the third, so the runs were not fast enough alone to make up for the lost process. The schedule of the third run is kept, and the run time stays over the 30 minutes in signoff/pending.
+The first clean-clone run with the drawn variant took 40 minutes. Its configurations ran on up to 13 processes at once on 8 cores, every run took up to 2.4 times as long as alone, and the trimmed variant, the largest, then ran alone on five processes for its last 20 minutes. The second, with the transient benches of armgap stepping up to 200 ns and armgap's slow ramp at 500 ns as the variant's is, passed every configuration in 39 minutes, and its processes used 237 CPU minutes in all, a third of them in the trim bench. The third, with the trim bench sweeping every 15 C at the corners as for the samples (the full sweep every 5 C stays in `make trim-codes` and `make datasheet-trim`), the variant's wake bench letting its step grow to 40 ns and the variant on six processes, passed every configuration in 33.6 minutes and 229 CPU minutes. The variant ends last, and its trim bench alone reads 86 CPU minutes, most of it in operating points that need gmin stepping. A fourth run held the sign-off to eight processes in three streams (the variant on five, armgap and then the variant's blocks on two, armgap's blocks and the antenna checks on one), and the variant's trim bench had reached only 25 of its 35 runs after 26 minutes, against 31 of 35 after 26 minutes in the third, and the run passed every configuration in 37.3 minutes and 240 CPU minutes, so the runs were not fast enough alone to make up for the lost process. The schedule of the third run is kept, and the run time stays over the 30 minutes in signoff/pending.

@@ -103,4 +103,4 @@ Every configuration of both macros runs in full in CI. The clean-clone run of .c
 | armgap_core_trim, armgap_curv, armgap_taps, armgap_divider | all | 28 | 13.3 |
 | every configuration | all | | 276.7 |
 
-The trimmed variant ends last, after about 31 minutes on six processes, and a third of all the CPU time goes into its trim bench, where most operating points of the 35 runs need gmin stepping at the reltol of 1e-5 that the sweeps keep. Three runs were recorded (doc/failures.md): 40 minutes with armgap's benches as DC sweeps, which also lost a fault, 39 minutes with them as transients again with a longer largest step, and 33.6 minutes with the trim bench sweeping every 15 C at the corners, the variant's wake stepping up to 40 ns and the variant on six processes. A fourth, on eight processes in three streams, was slower, because the variant then had five (doc/failures.md). signoff/pending carries the run time with these figures. The next steps are one ngspice process a trim run in place of three, and operating points that converge without gmin stepping.
+The trimmed variant ends last, after about 31 minutes on six processes, and a third of all the CPU time goes into its trim bench, where most operating points of the 35 runs need gmin stepping at the reltol of 1e-5 that the sweeps keep. Three runs were recorded (doc/failures.md): 40 minutes with armgap's benches as DC sweeps, which also lost a fault, 39 minutes with them as transients again with a longer largest step, and 33.6 minutes with the trim bench sweeping every 15 C at the corners, the variant's wake stepping up to 40 ns and the variant on six processes. A fourth, on eight processes in three streams, took 37.3 minutes, because the variant then had five (doc/failures.md). signoff/pending carries the run time with these figures. The next steps are one ngspice process a trim run in place of three, and operating points that converge without gmin stepping.
