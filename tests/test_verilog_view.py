@@ -35,21 +35,25 @@ def datasheet_figures(text):
     return typical, wake
 
 
-def run_bench(folder, view_text, typical, wake_us):
+def simulate(folder, sources, parameters=()):
+    """Compile the sources with Icarus and run them, returning what the bench printed."""
     iverilog = shutil.which("iverilog")
     vvp = shutil.which("vvp")
     if iverilog is None or vvp is None:
         pytest.fail("Icarus Verilog is not on PATH")
-    view = folder / "armgap.v"
-    view.write_text(view_text)
     image = folder / "bench.vvp"
-    compiled = subprocess.run([iverilog, "-g2012", f"-Parmgap_tb.TYPICAL={typical}",
-                               f"-Parmgap_tb.WAKE_NS={wake_us * 1000.0}", "-o", str(image), str(view), str(BENCH)],
+    compiled = subprocess.run([iverilog, "-g2012", *parameters, "-o", str(image), *map(str, sources)],
                               capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr
     result = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return result.stdout
+
+
+def run_bench(folder, view_text, typical, wake_us):
+    view = folder / "armgap.v"
+    view.write_text(view_text)
+    return simulate(folder, [view, BENCH], [f"-Parmgap_tb.TYPICAL={typical}", f"-Parmgap_tb.WAKE_NS={wake_us * 1000.0}"])
 
 
 def test_datasheet_figures_are_read():
@@ -104,23 +108,13 @@ def trim_datasheet_figures(text):
 
 
 def run_trim_bench(folder, view_text, figures):
-    iverilog = shutil.which("iverilog")
-    vvp = shutil.which("vvp")
-    if iverilog is None or vvp is None:
-        pytest.fail("Icarus Verilog is not on PATH")
     view = folder / "armgap_trim.v"
     view.write_text(view_text)
-    image = folder / "trim_bench.vvp"
     code0, code64, code127, wake_us, move_us = figures
     parameters = [f"-Parmgap_trim_tb.CODE0={code0}", f"-Parmgap_trim_tb.CODE64={code64}",
                   f"-Parmgap_trim_tb.CODE127={code127}", f"-Parmgap_trim_tb.WAKE_NS={wake_us * 1000.0}",
                   f"-Parmgap_trim_tb.MOVE_NS={move_us * 1000.0}"]
-    compiled = subprocess.run([iverilog, "-g2012", *parameters, "-o", str(image), str(view), str(TRIM_BENCH)],
-                              capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stderr
-    result = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    return result.stdout
+    return simulate(folder, [view, TRIM_BENCH], parameters)
 
 
 def test_trim_figures_are_read():
@@ -181,15 +175,7 @@ TIED_INSTANCES = {
 
 @pytest.mark.parametrize("name", sorted(TIED_INSTANCES))
 def test_view_wakes_with_pd_low_from_the_start(tmp_path, name):
-    iverilog = shutil.which("iverilog")
-    vvp = shutil.which("vvp")
-    if iverilog is None or vvp is None:
-        pytest.fail("Icarus Verilog is not on PATH")
     bench = tmp_path / "tied_tb.v"
     bench.write_text(TIED_BENCH.replace("INSTANCE", TIED_INSTANCES[name]))
-    image = tmp_path / "tied.vvp"
-    compiled = subprocess.run([iverilog, "-g2012", "-o", str(image), str(ROOT / "verilog" / f"{name}.v"), str(bench)],
-                              capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stderr
-    result = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True)
-    assert "PASS" in result.stdout.splitlines(), result.stdout
+    output = simulate(tmp_path, [ROOT / "verilog" / f"{name}.v", bench])
+    assert "PASS" in output.splitlines(), output

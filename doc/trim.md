@@ -60,6 +60,8 @@ Each new block is drawn with the matching it needs, and has a configuration of i
 
 The macro puts bg_mirror, bg_buffer, bg_startup, bg_pdctl and bg_trim in its upper row and bg_sense, bg_core_trim, bg_amp, bg_curv and bg_divider in its lower one, on either side of the channel of met4 trunks that armgap uses, from the same script (layout/armgap.py) and table of nets. TRIM0 to TRIM6 are pins at the left edge beside PD. E3 of the core has no trunk, because no other block takes it. signoff/armgap_trim_macro.toml judges DRC, LVS, the capacitance-only extraction and the LEF of the macro, and vref_all on the extracted macro.
 
+Not drawn: no metal fill or density structures, which signoff judges only on cells marked as finished tiles; no antenna diodes, because Magic's check of the macro finds no violation with the blocks that take TRIM0 to TRIM6 and PD next to the pins; and no ring around the pnp arrays beyond their merged collector rings and the VSS sheet, as in bg_core. The empty corners that the rows of unequal width leave beside the channel are not filled.
+
 The layout fault of the variant, tests/faults/crossed_taps.patch, crosses taps 4 and 5 at their leaf pair in layout/bg_trim.py, which makes codes 4 and 5 swap places, and LVS of signoff/armgap_taps.toml must fail. The circuit fault (MN2's gate on DP) is planted in both the schematic and layout/bg_curv.py, so it is still simulated from the drawn block.
 
 ## Results
