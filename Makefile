@@ -98,11 +98,14 @@ spread-long: setup layout
 	  --out build/trim_spread_long
 
 # CORNERS OUTSIDE CI
-# The crossing configuration adds three corners to the locked five. signoff run judges every row at
-# all eight, and the benches that no row uses run at the three crossings alone.
+# The crossing configurations add corners to the locked five, three for armgap and ss_cold_lowr for
+# armgap_trim. signoff run judges every row at all of them, and the benches that no row uses run at
+# the three crossings of armgap alone.
 crossings: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run benches/crossings/armgap_crossings.toml --only spec -j 3 \
 	  --out build/crossings
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run benches/crossings/armgap_trim_crossings.toml --only spec -j 6 \
+	  --out build/crossings_trim
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/crossings/armgap_crossings.toml pulse line \
 	  --corner ss_cold_lowr,ss_hot_low,tt_hot_low --samples 0 -j 3 --out build/crossings_margins
 
