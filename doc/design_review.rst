@@ -393,6 +393,11 @@ was then fixed and checked by the run named.
        the PTAT unit, planted in the schematic and layout/bg_curv.py alike, must fail tempco of
        signoff/armgap_trim.toml.
      - the faults check of both configurations.
+   * - The datasheet bounds the dip after a release at 92 % of final, which the 8.6 % of doc/core.md at
+       ff_cold_highr contradicts, and calls a code change glitch-free, which code_step never measured.
+     - medium
+     - Both statements are withdrawn.
+     - doc/datasheet.md.
 
 Smaller cases checked without a fault: the extracted resistor lengths of the four blocks equal the schematics'; R3, the
 top section and the rest of R4 share one centroid, as do the two arms of the divider; the mirror copies of bg_curv are

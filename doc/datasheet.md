@@ -111,7 +111,7 @@ The supply current row is specified at tt alone. At 125 C on the fast corners it
 
 ## Start-up and power-down timing
 
-Settling is counted until VREF stays within 0.5 % of its final value, from the PD release or from the start of a 10 us supply ramp with PD low. The wake bench releases PD twice, and the table gives the larger settling time and the larger peak. The pulse bench powers the macro down for 0.5 us, 2 us into its first wake, and times the release after the pulse. Peaks are in percent above the final value. No release falls below 92 % of its final value after it first reaches it, and VREF stays within VDD. The lowest PG over the wake run stays within 7 mV of VSS or above it.
+Settling is counted until VREF stays within 0.5 % of its final value, from the PD release or from the start of a 10 us supply ramp with PD low. The wake bench releases PD twice, and the table gives the larger settling time and the larger peak. The pulse bench powers the macro down for 0.5 us, 2 us into its first wake, and times the release after the pulse. Peaks are in percent above the final value. After it first reaches its final value, a release can fall back well below it before it settles, most when cold at 1.98 V, and the settling time includes this. VREF stays within VDD. The lowest PG over the wake run stays within 7 mV of VSS or above it.
 
 | Corner | Settling after release | Wake peak | Settling after the pulse | Pulse peak | Settling from the ramp | Ramp peak | Lowest PG |
 |---|---|---|---|---|---|---|---|
@@ -222,7 +222,7 @@ The trim pins drive only gates and draw no static current. The code is kept by t
 | VREF | met4 | 0 | 147.89 to 148.49 um |
 | VDD | met4 | 0 | 149.09 to 152.09 um |
 
-A behavioural Verilog view is in verilog/armgap_trim.v. VREF is a real that follows PD and the code with the transfer, the wake time and the code-change time of the extracted macro at tt (tables below), 0 V in power-down, and unknown (NaN) while PD or a trim pin is unknown.
+A behavioural Verilog view is in verilog/armgap_trim.v. VREF is a real that follows PD and the code with the transfer, the wake time and the code-change time of the extracted macro at tt (tables below), 0 V in power-down, and unknown (NaN) while PD or a trim pin is unknown. The view does not model the disturbance at a change of the code.
 
 ## Trim transfer
 
@@ -242,7 +242,7 @@ The step is a fixed fraction of a PTAT voltage, so it grows with temperature (ab
 
 ## Code change
 
-A change of the code moves VREF within a few microseconds, at the pace of the buffer, with no glitch toward VSS. The code_step bench steps every pin at once from code 0 to 127 and back at tt, on the extracted macro.
+A change of the code disturbs VREF for a few microseconds, because the gate charge of the tree's switches enters the tap string and the core restores VR and VRT at its own pace. A change across the middle code (63 to 64 and back) swings VREF well beyond both levels before it settles, so the code is changed only while VREF is not in use. The code_step bench steps every pin at once, through 1 kohm with 10 ns edges, from code 0 to 127 and back at tt, on the extracted macro.
 
 | Change | Settling to 0.5 % of the change | Peak beyond the new level | Change of VREF |
 |---|---|---|---|
