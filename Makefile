@@ -55,14 +55,17 @@ trim-codes: setup layout
 # The run folder is cleared first, so that no file of an earlier run reaches the plots. signoff run
 # judges each row at its own corners, so the target fails only when a bench fails or a row is missed.
 # The datasheet of armgap_trim, from the extracted macro: the trim bench at every corner and over
-# 30 samples, the transfer of every code, a code change, rejection and wake.
+# 30 samples, the transfer of every code, a code change, rejection and wake. Only the trim bench takes
+# full_sweep, and signoff refuses a deck parameter that a bench does not use, so it runs on its own.
 DATASHEET_TRIM := build/datasheet_trim
 DATASHEET_TRIM_CONFIG := benches/trim/armgap_trim_datasheet.toml
 
 datasheet-trim: setup macro
 	rm -rf $(DATASHEET_TRIM)
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(DATASHEET_TRIM_CONFIG) trim wake psrr \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(DATASHEET_TRIM_CONFIG) trim \
 	  --corner $(CORNERS) --samples 0 --at full_sweep=1 -j 6 --out $(DATASHEET_TRIM)/corners
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(DATASHEET_TRIM_CONFIG) wake psrr \
+	  --corner $(CORNERS) --samples 0 -j 6 --out $(DATASHEET_TRIM)/wake
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(DATASHEET_TRIM_CONFIG) transfer code_step \
 	  --corner tt --samples 0 -j 2 --out $(DATASHEET_TRIM)/typical
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(DATASHEET_TRIM_CONFIG) trim \

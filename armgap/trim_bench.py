@@ -9,7 +9,7 @@ import numpy as np
 from armgap import measure, post, rawfile
 from sizing import ngspice
 
-TARGET_V = 1.2210            # trimmed VREF at 27 C, V
+TARGET_V = 1.2253            # trimmed VREF at 27 C, V
 TRIM_CELSIUS = 27.0
 CODES = 128
 BITS = 7

@@ -59,7 +59,7 @@ def design(fit, legs):
     leg_width = instance(mirror_text, "XMP1")[0]
     branch = model.Branch(copy=instance(curv_text, "XMPP")[0] / leg_width,
                          rx=shaped("XRX"), rc=shaped("XRC"),
-                         ctat_copy=count(curv_text, r"^XMP2\w* DC DX VM VM"),
+                         ctat_copy=count(curv_text, r"^XMP2\w* XC DX VM VM"),
                          slope=FOLLOWER_SLOPE,
                          widths=tuple(instance(curv_text, name)[0] for name in ("XMNP", "XMN1", "XMNC", "XMN2")))
     upper, lower = count(divider_text, r"^XRT"), count(divider_text, r"^XRB_")

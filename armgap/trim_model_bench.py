@@ -162,6 +162,7 @@ class Point:
     leg1_a: float = 0.0
     vm_v: float = 0.0          # the mirror's supply node
     pg_v: float = 0.0          # the mirror's gate
+    nb_v: float = 0.0          # the sink bias
 
 
 def held_levels(trim_core, point, branch_a):
@@ -191,7 +192,7 @@ def legs(setting, trim_core, points, name):
              "vofs va vb 0",
              "isink pg 0 4u",
              "vr vr 0 1.15",
-             "xcurv vm 0 pg vrtc pdi bg_curv",
+             "xcurv vm 0 pg nb vrtc pdi bg_curv",
              "vvrt vrtc 0 1.1",
              "vt vt 0 1.12",
              "xbuffer vdd 0 vt fb out ib pdi pdb bg_buffer",
@@ -211,7 +212,7 @@ def legs(setting, trim_core, points, name):
                   f"alter isink dc = {i1 * point.legs.master:.6e}",
                   f"dc vofs {model_bench.OFFSET_STEPS[0]} {model_bench.OFFSET_STEPS[-1]} "
                   f"{model_bench.OFFSET_STEPS[1] - model_bench.OFFSET_STEPS[0]}",
-                  f"write {name}_{index}.raw i(vl1) i(vl2) i(vl3) i(vmb) i(vvrt) v(out) v(fb) v(vt) v(vm) v(pg)",
+                  f"write {name}_{index}.raw i(vl1) i(vl2) i(vl3) i(vmb) i(vvrt) v(out) v(fb) v(vt) v(vm) v(pg) v(nb)",
                   "destroy all"]
     simulate(setting, name, lines + control(steps))
 
@@ -231,7 +232,8 @@ def legs(setting, trim_core, points, name):
         found = model_bench.ModelLegs(leg2[middle] / leg1[middle], leg3[middle] / leg1[middle], pair_offset,
                                       buffer_offset, master=forced / leg1[middle])
         measured.append(Point(point.celsius, found, branch_a, float(out / fb), float(leg1[middle]),
-                              float(plot.real("vm")[middle]), float(plot.real("pg")[middle])))
+                              float(plot.real("vm")[middle]), float(plot.real("pg")[middle]),
+                              float(plot.real("nb")[middle])))
     return measured
 
 
@@ -270,8 +272,8 @@ def fit_branch(branch, pnp, core, points):
 # MISMATCH OF THE BRANCH
 
 def branch_mismatch(setting, trim_core, points):
-    """Copies of bg_curv with the kit's mismatch on, each at the mirror's supply and gate and
-    with VRT held as the points at 27 C and at HOT_C give them. The spread of Ic gives the
+    """Copies of bg_curv with the kit's mismatch on, each at the mirror's supply, gate and sink
+    bias and with VRT held as the points at 27 C and at HOT_C give them. The spread of Ic gives the
     branch's group of the offset budget, and the change of each copy's error with temperature
     its flat share."""
     chosen = {name: next(point for point in points if point.celsius == celsius)
@@ -285,15 +287,17 @@ def branch_mismatch(setting, trim_core, points):
              ".param MC_MM_SWITCH=1",
              "vvm vm 0 1.5",
              "vpg pg 0 1",
+             "vnb nb 0 0.7",
              "vpdi pdi 0 0"]
     for copy in range(MISMATCH_COPIES):
-        lines += [f"xcurv{copy} vm 0 pg vrt{copy} pdi bg_curv", f"vvrt{copy} vrt{copy} 0 1.1"]
+        lines += [f"xcurv{copy} vm 0 pg nb vrt{copy} pdi bg_curv", f"vvrt{copy} vrt{copy} 0 1.1"]
     saves = " ".join(f"i(vvrt{copy})" for copy in range(MISMATCH_COPIES))
     named = [f"let copy{copy} = i(vvrt{copy})" for copy in range(MISMATCH_COPIES)]
     written = " ".join(f"copy{copy}" for copy in range(MISMATCH_COPIES))
     steps = [f"save {saves}"]
     for name, point in chosen.items():
         steps += [f"option temp = {point.celsius}", f"alter vvm dc = {point.vm_v:.6f}", f"alter vpg dc = {point.pg_v:.6f}",
+                  f"alter vnb dc = {point.nb_v:.6f}",
                   *[f"alter vvrt{copy} dc = {held[name][1]:.6f}" for copy in range(MISMATCH_COPIES)],
                   "op", *named, f"write {name}.raw {written}"]
     simulate(setting, "mismatch", lines + control(steps))
@@ -347,7 +351,7 @@ def run(setting):
     curv, mirror = netlist_text("bg_curv"), netlist_text("bg_mirror")
     number = counts()
     branch = model.Branch(copy=trim_design.instance(curv, "XMPP")[0] / trim_design.instance(mirror, "XMP1")[0],
-                          rx=rx, rc=rc, ctat_copy=trim_design.count(curv, r"^XMP2\w* DC DX VM VM"),
+                          rx=rx, rc=rc, ctat_copy=trim_design.count(curv, r"^XMP2\w* XC DX VM VM"),
                           slope=FOLLOWER_GUESS[0], follower_v=FOLLOWER_GUESS[1],
                           widths=tuple(trim_design.instance(curv, name)[0]
                                        for name in ("XMNP", "XMN1", "XMNC", "XMN2")))

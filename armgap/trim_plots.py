@@ -51,8 +51,9 @@ def transfer(runs, folder):
 
 
 def swept(runs, corner):
-    """The run folder of the trim bench at a corner, swept every 5 C as make datasheet-trim asks."""
-    for name in (f"{corner}_full_sweep_1", corner):
+    """The run folder of the trim bench at a corner, swept every 5 C as make datasheet-trim asks.
+    signoff names the folder after the parameter's value as it prints it (1.0)."""
+    for name in (f"{corner}_full_sweep_1.0", f"{corner}_full_sweep_1", corner):
         if (Path(runs) / "trim" / name).is_dir():
             return name
     raise PlotError(f"{runs}/trim holds no run at {corner}")

@@ -11,20 +11,26 @@ from drawing import NWELL, MET1, MET2, MET2_LABEL, RPM, PSDM, snap
 
 # CHANNEL
 # The pfet row faces the channel from above, the rest from below. DC is the one track both
-# halves reach, and VM, DP and DX are joined at the left end.
-UPPER = ["PG", "VM", "DP", "DX", "DC"]  # top down
-LOWER = ["DC", "DX", "DP", "VM", "EP", "SX", "X", "EC", "VRT", "PDI", "VSS"]
-JOINED = ["VM", "DP", "DX"]
-PORTS = {"PG": "upper", "VM": "upper", "VRT": "lower", "PDI": "lower", "VSS": "lower"}
+# halves reach, and VM, DP, DX and PC are joined at the left end.
+UPPER = ["PG", "VM", "PC", "XC", "DP", "DX", "DC"]  # top down
+LOWER = ["DC", "DX", "DP", "VM", "PC", "NB", "EP", "SX", "X", "EC", "VRT", "PDI", "VSS"]
+JOINED = ["VM", "DP", "DX", "PC"]
+PORTS = {"PG": "upper", "VM": "upper", "NB": "lower", "VRT": "lower", "PDI": "lower", "VSS": "lower"}
 LEFT = 4.0  # joiners and the pnp's VSS riser stay left of this
 
 # MIRROR ROW
 # Two fingers on one drain a unit, XMP1 in the middle, the XMP2 copies two on each side.
-MIRROR_W, MIRROR_L = 8, 8
-MIRROR = (["VM", "VM", "DC", "VM", "DC", "VM", "DX", "VM", "DC", "VM", "DC", "VM", "VM"],
+MIRROR_W, MIRROR_L = 12, 6
+MIRROR = (["VM", "VM", "XC", "VM", "XC", "VM", "DX", "VM", "XC", "VM", "XC", "VM", "VM"],
           [None] + ["DX"] * 10 + [None])
-COPY_W = 8.11  # six fingers for XMPP's 48.65
+COPY_W, COPY_L = 8.11, 8  # six fingers for XMPP's 48.65
 COPY = (["VM", "VM", "DP", "VM", "DP", "VM", "DP", "VM", "VM"], [None] + ["PG"] * 6 + [None])
+# The cascodes of the copies share XC and DC, so their eight fingers form one device and need no dummies.
+CASCODE_W, CASCODE_L = 8, 1
+CASCODE = (["XC", "DC"] * 4 + ["XC"], ["PC"] * 8)
+BIAS_W, BIAS_L = 1, 8  # XMPB
+BIAS = (["VM", "PC"], ["PC"])
+ROW_W = max(MIRROR_W, COPY_W, CASCODE_W, BIAS_W)
 STRIP_GAP = 1.0
 
 # FOLLOWERS
@@ -38,6 +44,7 @@ FOLLOWERS = [
     ("EC", "DC", "DC", 8),  # XMNC
 ]
 SWITCH_W, SWITCH_L = 1, 1
+SINK_W, SINK_L = 1, 8  # XMNB
 
 # PNP UNITS
 ROLES = ["D D D D",
@@ -115,16 +122,18 @@ def pfet_row(buses):
     cell = gdstk.Cell("bg_curv_pfets")
     draw = Drawing(cell)
     x = LEFT + 0.2 + RING + CLEAR
-    regions, gates = MIRROR
-    mirror = Strip(draw, x, 0, MIRROR_W, MIRROR_L, regions, gates, kind="p")
-    regions, gates = COPY
-    copy = Strip(draw, mirror.x1 + STRIP_GAP, 0, COPY_W, MIRROR_L, regions, gates, kind="p")
-    px0, py0, px1, py1 = content([mirror, copy])
+    strips = []
+    # The cascodes and the bias come first, above the pocket of MNp, which sends no riser to DC.
+    for width, length, (regions, gates) in ((CASCODE_W, CASCODE_L, CASCODE), (BIAS_W, BIAS_L, BIAS),
+                                            (MIRROR_W, MIRROR_L, MIRROR), (COPY_W, COPY_L, COPY)):
+        strips.append(Strip(draw, x, 0, width, length, regions, gates, kind="p"))
+        x = strips[-1].x1 + STRIP_GAP
+    px0, py0, px1, py1 = content(strips)
     px0, py0, px1, py1 = px0 - CLEAR, py0 - CLEAR, px1 + CLEAR, py1 + CLEAR
     bar = ring(draw, px0, py0, px1, py1, "n")
     well = (px0 - RING - 0.2, py0 - RING - 0.2, px1 + RING + 0.2, py1 + RING + 0.2)
     draw.box(NWELL, *well)
-    for strip in (mirror, copy):
+    for strip in strips:
         strip.dummy_links(py0)
         strip.wire(buses, bar, {"VM"})
     draw.riser(px0 - RING / 2, bar, buses["VM"])
@@ -147,7 +156,7 @@ def build(path):
     # PFET ROW ABOVE THE CHANNEL
     # The row is drawn upright and mirrored about a line above its well, so that its gates and
     # drains face down onto the channel.
-    well_top = COPY_W + HEAD + CLEAR + RING + 0.2
+    well_top = ROW_W + HEAD + CLEAR + RING + 0.2
     axis = snap(well_top + 0.6 + BUS / 2)
     cell, well = pfet_row({net: axis - y for net, y in upper.items()})
     top.add(*gdstk.Reference(cell, (0, axis), x_reflection=True).get_polygons())
@@ -171,12 +180,14 @@ def build(path):
         pockets.append(geometry)
         x = geometry["deep"][2] + DEEP_SPACE + deep_margin
 
-    # power-down switches in a VSS ring
+    # power-down switches and the cascode bias sink in a VSS ring
     x = pockets[-1]["outer"][2] + 1.5 + RING + CLEAR
     switches = Strip(draw, x, strip_y + FINGER_W - SWITCH_W, SWITCH_W, SWITCH_L, ["DP", "VSS", "DC"], ["PDI", "PDI"], lvt=False)
-    sx0, sy0, sx1, sy1 = content([switches])
+    sink = Strip(draw, switches.x1 + STRIP_GAP, strip_y + FINGER_W - SINK_W, SINK_W, SINK_L, ["VSS", "PC"], ["NB"], lvt=False)
+    sx0, sy0, sx1, sy1 = content([switches, sink])
     vss_bar = ring(draw, sx0 - CLEAR, sy0 - CLEAR, sx1 + CLEAR, sy1 + CLEAR, "p")
-    switches.wire(lower, vss_bar, {"VSS"})
+    for strip in (switches, sink):
+        strip.wire(lower, vss_bar, {"VSS"})
     draw.riser(sx0 - CLEAR - RING / 2, vss_bar, lower["VSS"])
     lower_end = sx1 + CLEAR + RING + 0.5
 

@@ -23,7 +23,7 @@ def test_nearest_code(target, code):
 
 
 def test_nearest_code_default_target():
-    assert nearest_code(LOW, HIGH)[0] == 70
+    assert nearest_code(LOW, HIGH)[0] == 84
 
 
 def test_nearest_code_lies_within_half_a_step():
