@@ -253,7 +253,7 @@ was eased. The last case came from our own runs of the first netlist.
    * - With the middle code at the uncorrected level of 1.236 V, the top code of an 8 % tap section reaches 1.256 V at
        tt, over the 1.25 V maximum.
      - high
-     - The target is 1.2210 V, and both end codes are judged. Codes 0 and 127 give 1.192 and 1.253 V at tt.
+     - The target is 1.2253 V, and both end codes are judged. Codes 0 and 127 give 1.193 and 1.254 V at tt.
      - vref_all_codes at codes 0 and 127 at tt, ss_cold and ff_hot_low, and ``make trim-codes`` at every corner.
    * - A bisection and 34-temperature sweeps for five corners and 30 samples, with the code cases, take CI past
        30 minutes.
@@ -398,6 +398,11 @@ was then fixed and checked by the run named.
      - medium
      - Both statements are withdrawn.
      - doc/datasheet.md.
+   * - At ss, low R and C, cold, 1.62 V, never run for armgap_trim, the uncascoded copies of bg_curv and MN1 near
+       triode leave 39.3 dB at 10 kHz.
+     - high
+     - Cascoded copies, XMP1 and copies at W/L 4.
+     - ``make crossings``.
 
 Smaller cases checked without a fault: the extracted resistor lengths of the four blocks equal the schematics'; R3, the
 top section and the rest of R4 share one centroid, as do the two arms of the divider; the mirror copies of bg_curv are

@@ -2,9 +2,9 @@
 `timescale 1ns / 1ps
 
 module armgap_trim #(
-    parameter real VREF_CODE0 = 1.1922,   // V at code 0, tt and 27 C
-    parameter real VREF_CODE127 = 1.2534, // V at code 127, tt and 27 C
-    parameter real WAKE_NS = 7300.0,      // settling to 0.5 % after PD release, tt
+    parameter real VREF_CODE0 = 1.1932,   // V at code 0, tt and 27 C
+    parameter real VREF_CODE127 = 1.2544, // V at code 127, tt and 27 C
+    parameter real WAKE_NS = 6400.0,      // settling to 0.5 % after PD release, tt
     parameter real MOVE_NS = 2400.0,      // settling to 0.5 % of the change after a code change, tt
     parameter real STEP_NS = 10.0
 ) (

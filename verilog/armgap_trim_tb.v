@@ -3,10 +3,10 @@
 
 module armgap_trim_tb;
 
-    parameter real CODE0 = 1.1922;    // datasheet figures, which the test passes in
-    parameter real CODE64 = 1.2230;
-    parameter real CODE127 = 1.2534;
-    parameter real WAKE_NS = 7300.0;
+    parameter real CODE0 = 1.1932;    // datasheet figures, which the test passes in
+    parameter real CODE64 = 1.2240;
+    parameter real CODE127 = 1.2544;
+    parameter real WAKE_NS = 6400.0;
     parameter real MOVE_NS = 2400.0;
     localparam real BAND = 0.005 * CODE64;
     localparam real STEP = (CODE127 - CODE0) / 127.0;

@@ -55,7 +55,7 @@ The dropout row is the project's own. It keeps the supply at which VREF has move
 
 ## armgap_trim
 
-armgap_trim is the second macro, a trimmed and curvature-corrected variant of armgap with the pins `VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 VREF`. A 7-bit code on static pins (TRIM0 the least significant bit) picks one of 128 taps of a resistor string across the top section of R4, and a branch takes a current shaped like VT ln(T/T0) out of R4 to cancel most of the curvature of Vbe3. The code is computed once at 27 C, for a target of 1.2210 V. It reuses bg_mirror, bg_sense, bg_amp, bg_startup, bg_buffer and bg_pdctl unchanged, and adds bg_core_trim, bg_trim, bg_curv and bg_divider. Every block is drawn, and `make macro` assembles the ten into build/macro/armgap_trim.gds with its LEF, with TRIM0 to TRIM6 beside PD at the left edge. doc/trim.md describes the design and its layout, doc/model.md its model, and the datasheet its pins, transfer and figures on the extracted macro.
+armgap_trim is the second macro, a trimmed and curvature-corrected variant of armgap with the pins `VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 VREF`. A 7-bit code on static pins (TRIM0 the least significant bit) picks one of 128 taps of a resistor string across the top section of R4, and a branch takes a current shaped like VT ln(T/T0) out of R4 to cancel most of the curvature of Vbe3. The code is computed once at 27 C, for a target of 1.2253 V. It reuses bg_mirror, bg_sense, bg_amp, bg_startup, bg_buffer and bg_pdctl unchanged, and adds bg_core_trim, bg_trim, bg_curv and bg_divider. Every block is drawn, and `make macro` assembles the ten into build/macro/armgap_trim.gds with its LEF, with TRIM0 to TRIM6 beside PD at the left edge. doc/trim.md describes the design and its layout, doc/model.md its model, and the datasheet its pins, transfer and figures on the extracted macro.
 
 ```
  leg 3 ──► VR ──┬── R4 top, 7 segments ───┬── R4 rest, 54 segments ── E3 ── Q3      bg_core_trim
@@ -67,46 +67,47 @@ armgap_trim is the second macro, a trimmed and curvature-corrected variant of ar
                 bg_buffer OUT ── VREF ── bg_divider, gain 15/14 ──► FB ──► INN
 ```
 
-The figures below come from `signoff run signoff/armgap_trim.toml`, the run that `make test` makes, here in the clean-clone run of .ci/run at commit f9e1f24, at the five locked corners, with every block drawn and extracted. Every row of the specification is judged at the middle code (64). The worst corner is named.
+The figures below come from the run of benches/crossings/armgap_trim_crossings.toml in `make crossings` at commit 0a2070f, which judges every row of signoff/armgap_trim.toml, the configuration that `make test` runs, at the five locked corners and at the crossing ss_cold_lowr (ss, 1.62 V, -40 C, low R and C), with every block drawn and extracted. Every row of the specification is judged at the middle code (64). The worst locked corner is named, and the crossing has a column of its own.
 
-| Row | Limit | Worst figure | Corner | Status |
-|---|---|---|---|---|
-| VREF at tt | 1.17 to 1.25 V | 1.2230 V | tt | met |
-| VREF at every corner | 1.15 to 1.27 V | 1.2230 to 1.2245 V | ff_cold_highr, ff_hot_low | met |
-| VREF after a 1 ms ramp | 1.15 to 1.27 V | 1.2230 to 1.2245 V | ff_cold_highr, ff_hot_low | met |
-| Box tempco, -40 to 125 C | 60 ppm/C | 7.0 ppm/C | ff_hot | met |
-| Box tempco at tt (stretch) | 30 ppm/C | 3.2 ppm/C | tt | met |
-| Spread, sigma/mean of 30 samples | 0.5 % | 0.487 % | tt | met |
-| PSRR at 10 kHz | 40 dB | 41.8 dB | ss_cold | met |
-| PSRR at DC (stretch) | 55 dB | 43.2 dB | ss_cold | missed, pending |
-| Core loop phase margin | 45 deg | 54.3 deg | ff_hot_low | met |
-| Buffer phase margin | 45 deg | 55.4 deg | ff_hot_low | met |
-| Settling after PD release | 20 us | 12.8 us | ff_cold_highr | met |
-| Settling from a 10 us supply ramp | 20 us | 16.9 us | ss_cold | met |
-| Supply current, less the load | 40 uA | 35.6 uA | tt | met |
-| Power-down current | 200 nA | 10.0 nA | ff_hot | met |
-| Model against transistors, -40 to 125 C | 2 mV | 0.73 mV | ff_hot | met |
-| Trimmed tempco at each corner (stretch) | 5 ppm/C | 8.8 ppm/C | ss_cold | missed, pending |
-| Trimmed VREF against the target | 0.5 steps | 0.32 steps | ff_hot | met |
-| Trimmed tempco of each of 30 samples | 60 ppm/C | 36.6 ppm/C | tt | met |
-| Trimmed VREF against the target, 30 samples | 0.5 steps | 0.49 steps | tt | met |
-| VREF at codes 0 and 127 | 1.15 to 1.27 V | 1.1833 to 1.2647 V | ff_hot_low code=0, ff_hot_low code=127 | met |
-| Settling after PD release, codes 0 and 127 | 20 us | 9.2 us | ss_cold code=0 | met |
-| Buffer phase margin, codes 0 and 127 | 45 deg | 54.5 deg | ff_hot_low code=0 | met |
+| Row | Limit | Worst figure | Corner | At ss_cold_lowr | Status |
+|---|---|---|---|---|---|
+| VREF at tt | 1.17 to 1.25 V | 1.2240 V | tt | | met |
+| VREF at every corner | 1.15 to 1.27 V | 1.2240 to 1.2247 V | tt, ff_hot | 1.2240 V | met |
+| VREF after a 1 ms ramp | 1.15 to 1.27 V | 1.2240 to 1.2247 V | tt, ff_hot | 1.2240 V | met |
+| Box tempco, -40 to 125 C | 60 ppm/C | 7.6 ppm/C | ss_cold | 2.8 ppm/C | met |
+| Box tempco at tt (stretch) | 30 ppm/C | 3.7 ppm/C | tt | | met |
+| Spread, sigma/mean of 30 samples | 0.5 % | 0.414 % | tt | | met |
+| PSRR at 10 kHz | 40 dB | 45.6 dB | ss_cold | 45.4 dB | met |
+| PSRR at DC (stretch) | 55 dB | 48.9 dB | ss_cold | 46.6 dB | missed, pending |
+| Core loop phase margin | 45 deg | 54.2 deg | ff_hot_low | 53.4 deg | met |
+| Buffer phase margin | 45 deg | 55.4 deg | ff_hot_low | 57.5 deg | met |
+| Settling after PD release | 20 us | 13.0 us | ff_cold_highr | 6.7 us | met |
+| Settling from a 10 us supply ramp | 20 us | 16.9 us | ff_cold_highr | 14.7 us | met |
+| Supply current, less the load | 40 uA | 35.8 uA | tt | | met |
+| Power-down current | 200 nA | 10.0 nA | ff_hot | 4.8 nA | met |
+| Model against transistors, -40 to 125 C | 2 mV | 0.74 mV | ff_cold_highr | 0.46 mV | met |
+| Trimmed tempco at each corner (stretch) | 5 ppm/C | 4.34 ppm/C | ss_cold | 4.02 ppm/C | met |
+| Trimmed VREF against the target | 0.5 steps | 0.37 steps | ff_cold_highr | 0.03 steps | met |
+| Trimmed tempco of each of 30 samples | 60 ppm/C | 32.4 ppm/C | tt | | met |
+| Trimmed VREF against the target, 30 samples | 0.5 steps | 0.46 steps | tt | | met |
+| VREF at codes 0 and 127 | 1.15 to 1.27 V | 1.1834 to 1.2649 V | ff_hot_low code=0, ff_hot_low code=127 | | met |
+| Settling after PD release, codes 0 and 127 | 20 us | 9.0 us | ss_cold code=0 | | met |
+| Buffer phase margin, codes 0 and 127 | 45 deg | 54.5 deg | ff_hot_low code=0 | | met |
 
-Every configuration of both macros ends SIGNOFF PASS in that run, the faults of both included: the crossed taps fail LVS of signoff/armgap_taps.toml, and the follower on the PTAT unit, planted in the schematic and the layout of bg_curv alike, fails the tempco row. The stretch rows do not gate, and signoff/pending carries the two that are missed. signoff/armgap_core_trim.toml, armgap_taps.toml, armgap_curv.toml and armgap_divider.toml judge one locked row each with their block extracted, and signoff/armgap_trim_macro.toml judges DRC, LVS, extraction and the LEF of the assembled macro and vref_all on its extraction (1.2230 to 1.2245 V). Magic's antenna check finds no violation in either macro. The spread of 0.487 % on these 30 samples lies close to the limit, and `make spread-long` at commit 5c2fa07 gives 0.435 % (sigma 5.3 mV) on 200 samples, every one of which settles after both releases, in 4.6 to 7.3 us.
+The crossing ss_cold_lowr pairs slow transistors with low R and C, where bg_curv had carried the supply onto VRT and rejection at 10 kHz had been 39.3 dB (doc/failures.md). `make test` runs the faults of both macros as well: the crossed taps must fail LVS of signoff/armgap_taps.toml, and the follower on the PTAT unit, planted in the schematic and the layout of bg_curv alike, must fail the tempco row, which it does with 142 ppm/C at ss_cold (`signoff run signoff/armgap_trim.toml --only faults` at commit 0a2070f). The stretch rows do not gate, and signoff/pending carries the one that is missed. signoff/armgap_core_trim.toml, armgap_taps.toml, armgap_curv.toml and armgap_divider.toml judge one locked row each with their block extracted, and signoff/armgap_trim_macro.toml judges DRC, LVS, extraction and the LEF of the assembled macro and vref_all on its extraction (1.2240 to 1.2247 V, `signoff run signoff/armgap_curv.toml` and `signoff run signoff/armgap_trim_macro.toml` at commit 0a2070f, both SIGNOFF PASS). Magic's antenna check finds no violation in either macro (armgap at commit f9e1f24, armgap_trim at commit 0a2070f). The spread of 0.414 % on these 30 samples lies under the limit, and the armgap_trim run of `make spread-long` at commit 0a2070f gives 0.410 % (sigma 5.0 mV) on 200 samples, every one of which settles after both releases, in 4.6 to 7.1 us.
 
 The trim bench computes the code at each corner from the two end codes and confirms it against its neighbour, and then sweeps the output at that code every 15 C in CI (every 5 C in `make trim-codes` and `make datasheet-trim`). The model bench (doc/model.md) fits the model at each corner and compares it with the transistors at their code.
 
 | Corner | Code | Trimmed VREF at 27 C | Trimmed tempco | Tempco at code 64 | Model, largest error | Model, its own code |
 |---|---|---|---|---|---|---|
-| tt | 60 | 1.2211 V | 4.98 ppm/C | 3.2 ppm/C | 0.60 mV | 61 |
-| ss_cold | 60 | 1.2208 V | 8.83 ppm/C | 4.4 ppm/C | 0.46 mV | 61 |
-| ff_hot | 58 | 1.2208 V | 4.36 ppm/C | 7.0 ppm/C | 0.73 mV | 60 |
-| ff_hot_low | 57 | 1.2209 V | 6.55 ppm/C | 4.6 ppm/C | 0.54 mV | 58 |
-| ff_cold_highr | 59 | 1.2210 V | 7.38 ppm/C | 3.0 ppm/C | 0.72 mV | 60 |
+| tt | 67 | 1.2255 V | 3.23 ppm/C | 3.7 ppm/C | 0.58 mV | 68 |
+| ss_cold | 67 | 1.2252 V | 4.34 ppm/C | 7.6 ppm/C | 0.44 mV | 68 |
+| ff_hot | 65 | 1.2252 V | 4.17 ppm/C | 2.9 ppm/C | 0.73 mV | 67 |
+| ff_hot_low | 65 | 1.2253 V | 2.35 ppm/C | 2.5 ppm/C | 0.56 mV | 66 |
+| ff_cold_highr | 66 | 1.2255 V | 3.65 ppm/C | 5.4 ppm/C | 0.74 mV | 67 |
+| ss_cold_lowr | 67 | 1.2253 V | 4.02 ppm/C | 2.8 ppm/C | 0.46 mV | 68 |
 
-The 30 mismatch samples at tt, each trimmed to its own code, show a trimmed tempco of 15.1 ppm/C on average with a sigma of 9.5 ppm/C, from 2.9 to 36.6 ppm/C, against the model's 9.3 ppm/C per sigma of the slope that a trim at 27 C leaves from the flat offsets of the mirror, the sense pair, the buffer and the branch. The stretch aim of 5 ppm/C is met at tt and ff_hot and missed at three corners. The target of 1.2210 V was set on the schematic blocks, and with the blocks drawn the tempco at code 64 (1.2230 V) lies under 5 ppm/C at four corners, so the zero-tempco output has moved up by about 2 mV, and a target set again on the drawn macro is the next attempt at the stretch aim.
+The 30 mismatch samples at tt, each trimmed to its own code, show a trimmed tempco of 12.7 ppm/C on average with a sigma of 8.1 ppm/C, from 3.1 to 32.4 ppm/C, against the model's 9.5 ppm/C per sigma of the slope that a trim at 27 C leaves from the flat offsets of the mirror, the sense pair, the buffer and the branch. The stretch aim of 5 ppm/C is met at every corner. The target of 1.2253 V was set on the drawn blocks, as the output at which the worst corner's trimmed tempco is least (doc/trim.md).
 
 ## Use
 
@@ -117,7 +118,7 @@ make wake    # the wake bench at tt: output voltage, settling time and supply cu
 make test    # the Python tests, signoff on every configuration, then the pending list
 ```
 
-`make wake CORNER=ss_cold` runs another corner. `make layout` draws the eleven blocks of both macros into build/layout, `make macro` assembles them into build/macro/armgap.gds and build/macro/armgap_trim.gds and writes build/macro/armgap.lef and build/macro/armgap_trim.lef, and `make layout-plot` draws their PNGs in doc/. `make crossings` judges every row at the locked corners and the three crossings of benches/crossings/armgap_crossings.toml (ss_cold_lowr, ss_hot_low, tt_hot_low), and runs the pulse and line benches at the crossings. `make margins` runs the pulse and line benches at the five locked corners, `make spread-long` runs 200 mismatch samples of the wake bench at tt for each macro, and `make spread-groups` splits the spread by device group. `make sizes` prints every device size with the figure that set it, from the gm/ID and Vbe tables that `make tables` builds into build/tables. `make model` runs the model bench at the five corners, `make derivation` prints the stable-point table of doc/model.md from it, `make trim-design` prints the design figures of armgap_trim from the same fits, `make trim-codes` runs both end codes of armgap_trim at every corner and its 30 trimmed samples every 5 C, `make datasheet-trim` runs the benches of the armgap_trim datasheet on the extracted macro and draws its plots, `make run-time` prints the CPU minutes of the last signoff runs by configuration and bench, `make plots` remakes the plots of the datasheet from simulation, and `make area` prints the device area of each block.
+`make wake CORNER=ss_cold` runs another corner. `make layout` draws the eleven blocks of both macros into build/layout, `make macro` assembles them into build/macro/armgap.gds and build/macro/armgap_trim.gds and writes build/macro/armgap.lef and build/macro/armgap_trim.lef, and `make layout-plot` draws their PNGs in doc/. `make crossings` judges every row of armgap at the locked corners and the three crossings of benches/crossings/armgap_crossings.toml (ss_cold_lowr, ss_hot_low, tt_hot_low), runs the pulse and line benches at those crossings, and judges every row of armgap_trim at the locked corners and ss_cold_lowr (benches/crossings/armgap_trim_crossings.toml). `make margins` runs the pulse and line benches at the five locked corners, `make spread-long` runs 200 mismatch samples of the wake bench at tt for each macro, and `make spread-groups` splits the spread by device group. `make sizes` prints every device size with the figure that set it, from the gm/ID and Vbe tables that `make tables` builds into build/tables. `make model` runs the model bench at the five corners, `make derivation` prints the stable-point table of doc/model.md from it, `make trim-design` prints the design figures of armgap_trim from the same fits, `make trim-codes` runs both end codes of armgap_trim at every corner and its 30 trimmed samples every 5 C, `make datasheet-trim` runs the benches of the armgap_trim datasheet on the extracted macro and draws its plots, `make run-time` prints the CPU minutes of the last signoff runs by configuration and bench, `make plots` remakes the plots of the datasheet from simulation, and `make area` prints the device area of each block.
 
 ## Views
 

@@ -230,15 +230,15 @@ Code k picks tap k of 128, counted from the lowest, and VREF rises with the code
 
 | Code | VREF at 27 C |
 |---|---|
-| 0 | 1.1922 V |
-| 64 | 1.2230 V |
-| 127 | 1.2534 V |
+| 0 | 1.1932 V |
+| 64 | 1.2240 V |
+| 127 | 1.2544 V |
 
 The mean step is 0.482 mV, every step lies between 0.481 and 0.482 mV, and the transfer is monotonic. The largest step differs from the mean by 0.001 steps, and the largest departure from the line through the end codes is 0.032 steps.
 
 ![Trim transfer at 27 C](trim_transfer.png)
 
-The step is a fixed fraction of a PTAT voltage, so it grows with temperature (about 0.38 mV at -40 C and 0.64 mV at 125 C). The code that puts VREF at 27 C nearest the target of 1.2210 V flattens the output against temperature, and the trim bench computes it from VREF at codes 0 and 127 and confirms it against its neighbour.
+The step is a fixed fraction of a PTAT voltage, so it grows with temperature (about 0.38 mV at -40 C and 0.64 mV at 125 C). The code that puts VREF at 27 C nearest the target of 1.2253 V flattens the output against temperature, and the trim bench computes it from VREF at codes 0 and 127 and confirms it against its neighbour.
 
 ## Code change
 
@@ -255,17 +255,17 @@ Each corner is trimmed to its own code at 27 C and swept every 5 C from -40 to 1
 
 | Corner | Code | VREF at 27 C | Against the target | Trimmed tempco | VREF at code 0 | VREF at code 127 |
 |---|---|---|---|---|---|---|
-| tt | 60 | 1.2211 V | 0.18 steps | 5.1 ppm/C | 1.1922 V | 1.2534 V |
-| ss_cold | 60 | 1.2208 V | 0.30 steps | 9.0 ppm/C | 1.1919 V | 1.2531 V |
-| ff_hot | 58 | 1.2208 V | 0.32 steps | 4.4 ppm/C | 1.1929 V | 1.2541 V |
-| ff_hot_low | 57 | 1.2209 V | 0.23 steps | 6.5 ppm/C | 1.1934 V | 1.2546 V |
-| ff_cold_highr | 59 | 1.2210 V | 0.03 steps | 7.4 ppm/C | 1.1926 V | 1.2537 V |
+| tt | 67 | 1.2255 V | 0.34 steps | 3.2 ppm/C | 1.1932 V | 1.2544 V |
+| ss_cold | 67 | 1.2252 V | 0.12 steps | 4.3 ppm/C | 1.1929 V | 1.2542 V |
+| ff_hot | 65 | 1.2252 V | 0.29 steps | 4.2 ppm/C | 1.1938 V | 1.2550 V |
+| ff_hot_low | 65 | 1.2253 V | 0.04 steps | 2.4 ppm/C | 1.1940 V | 1.2552 V |
+| ff_cold_highr | 66 | 1.2255 V | 0.37 steps | 3.7 ppm/C | 1.1937 V | 1.2548 V |
 
 ![Trimmed output against temperature](trim_temperature.png)
 
-The stretch aim of 5 ppm/C is met at ff_hot alone and missed at the other four corners, by 0.1 ppm/C at tt and most at ss_cold, where the output falls by 1.8 mV from -40 to 100 C (1.2 mV with the new blocks as schematics), and signoff/pending carries it with this figure.
+The stretch aim of 5 ppm/C is met at every corner, with 2.4 to 4.3 ppm/C.
 
-The 30 mismatch samples at tt, each trimmed to its own code (41 to 79) on the extracted macro, show a trimmed tempco of 15.1 ppm/C on average, with a sigma of 10.2 ppm/C, from 3.6 to 41.4 ppm/C, against the 60 ppm/C of the specification. Each lands within 0.49 steps of the target. A trim at 27 C turns the flat offsets of the mirror, the sense pair, the buffer and the branch into slope, and doc/model.md compares the spread with the model's.
+The 30 mismatch samples at tt, each trimmed to its own code (44 to 82) on the extracted macro, show a trimmed tempco of 12.1 ppm/C on average, with a sigma of 7.3 ppm/C, from 3.3 to 25.6 ppm/C, against the 60 ppm/C of the specification. Each lands within 0.49 steps of the target. A trim at 27 C turns the flat offsets of the mirror, the sense pair, the buffer and the branch into slope, and doc/model.md compares the spread with the model's.
 
 ![Trimmed tempco of 30 samples](trim_samples.png)
 
@@ -275,13 +275,13 @@ The wake and rejection benches at code 64 on the extracted macro. Settling and p
 
 | Corner | VREF at code 64 | PSRR at 10 kHz | PSRR at DC | Supply current, less the load | Settling after release | Wake peak | Power-down current |
 |---|---|---|---|---|---|---|---|
-| tt | 1.2230 V | 50.9 dB | 55.1 dB | 35.6 uA | 7.3 us | 0.5 % | 5.7 nA |
-| ss_cold | 1.2230 V | 41.7 dB | 43.2 dB | 26.7 uA | 9.3 us | 0.2 % | 5.2 nA |
-| ff_hot | 1.2242 V | 56.0 dB | 59.7 dB | 49.3 uA | 5.7 us | 2.7 % | 10.3 nA |
-| ff_hot_low | 1.2245 V | 53.2 dB | 79.5 dB | 48.5 uA | 6.4 us | 6.2 % | 9.0 nA |
-| ff_cold_highr | 1.2229 V | 50.0 dB | 55.1 dB | 27.2 uA | 14.0 us | 11.6 % | 5.3 nA |
+| tt | 1.2240 V | 53.4 dB | 63.6 dB | 35.8 uA | 6.4 us | 0.5 % | 5.7 nA |
+| ss_cold | 1.2245 V | 45.4 dB | 48.9 dB | 26.8 uA | 9.2 us | 0.2 % | 5.2 nA |
+| ff_hot | 1.2247 V | 60.4 dB | 76.6 dB | 49.6 uA | 5.8 us | 2.6 % | 10.3 nA |
+| ff_hot_low | 1.2247 V | 53.1 dB | 61.6 dB | 48.8 uA | 6.4 us | 6.1 % | 9.1 nA |
+| ff_cold_highr | 1.2244 V | 52.0 dB | 62.5 dB | 27.3 uA | 14.2 us | 12.2 % | 5.3 nA |
 
-The rows of the specification at code 64, at codes 0 and 127 and for the trim are judged by signoff/armgap_trim.toml on the extracted blocks, and README.md gives them.
+At ss with low R and C, cold and 1.62 V (ss_cold_lowr), a crossing outside the locked corners, the extracted blocks give 45.4 dB at 10 kHz and 46.6 dB at DC (`make crossings` at commit 0a2070f). The rows of the specification at code 64, at codes 0 and 127 and for the trim are judged by signoff/armgap_trim.toml on the extracted blocks, and README.md gives them.
 
 ## Area of armgap_trim
 
@@ -294,12 +294,12 @@ The drawn area is the area that LVS reports for the cell, and the device area th
 | bg_core_trim (240.93 um by 72.71 um) | 17518 um² | 4717 um² |
 | bg_amp (214.86 um by 70.78 um) | 15209 um² | 6092 um² |
 | bg_sense (121.15 um by 104.09 um) | 12611 um² | 4628 um² |
-| bg_curv (186.71 um by 62.27 um) | 11625 um² | 1988 um² |
+| bg_curv (196.61 um by 69.75 um) | 13715 um² | 2148 um² |
 | bg_divider (95.62 um by 55.86 um) | 5341 um² | 1613 um² |
 | bg_buffer (114.72 um by 40.23 um) | 4615 um² | 965 um² |
 | bg_startup (46.45 um by 21.17 um) | 983 um² | 135 um² |
 | bg_pdctl (21.00 um by 10.17 um) | 214 um² | 5 um² |
-| Blocks | 165780 um² | 60113 um² |
+| Blocks | 167870 um² | 60273 um² |
 | armgap_trim macro (1062.20 um by 338.92 um) | 360001 um² | |
 
 The tap string and its tree take a fifth of the blocks' area. The macro is 1.8 times armgap, because bg_trim is as wide as the mirror and the buffer together, and the rows of unequal width leave empty corners beside the channel.
@@ -318,8 +318,8 @@ The tap string and its tree take a fifth of the blocks' area. The macro is 1.8 t
 
 | Figures | Source | Run |
 |---|---|---|
-| Trim transfer, code change | extracted macro | `make datasheet-trim` at commit e0cf7e4 (transfer and code_step at tt) |
-| Trimmed output, samples, wake and rejection | extracted macro | `make datasheet-trim` at commit e0cf7e4 (trim, wake and psrr at five corners, trim over 30 samples at tt) |
+| Trim transfer, code change | extracted macro | `make datasheet-trim` at commit 0a2070f (transfer and code_step at tt) |
+| Trimmed output, samples, wake and rejection | extracted macro | `make datasheet-trim` at commit 0a2070f (trim, wake and psrr at five corners, trim over 30 samples at tt) |
 | Drawn area | extracted blocks and macro | the signoff runs of the block configurations and of signoff/armgap_trim_macro.toml, DRC, LVS and extraction only, at the same commit |
 | Device area | schematic | `make area` |
 | Model figures | model | the model bench of signoff/armgap_trim.toml (doc/model.md) |

@@ -167,7 +167,7 @@ QP carries p·I1 = I1/16 and Ic, QC carries c = 4 copies of the CTAT current IX 
 | Alternative, core level | 1.1826 V | 1.1838 V | 1.1812 V | 1.1812 V | 1.1826 V |
 | Alternative, tempco | 4.26 ppm/C | 4.35 ppm/C | 4.09 ppm/C | 4.09 ppm/C | 4.50 ppm/C |
 
-The factor is 4.4, not the XTI - 1 = 4 of a PTAT bias, because Q3's current rises only about 25 % from 27 to 125 C through res_high_po. The model puts the best tap near code 48 and the output there at 1.211 to 1.214 V, with under 1 ppm/C left. The transistors put it near code 59 and 1.221 V, with 2.9 to 4.8 ppm/C left at the best code of each corner (doc/trim.md). The model's level lies 8.6 mV below, and trimmed to the transistors' target of 1.2210 V it gives 19 to 28 ppm/C, so the target is set from the transistors. The difference came from the fixed n of the followers and their other terms, which the model bench below fits at each corner.
+The factor is 4.4, not the XTI - 1 = 4 of a PTAT bias, because Q3's current rises only about 25 % from 27 to 125 C through res_high_po. The model puts the best tap near code 48 and the output there at 1.211 to 1.214 V, with under 1 ppm/C left. The transistors put it near code 66 and 1.225 V, with 2.3 to 4.3 ppm/C left at the trimmed code of each corner (doc/trim.md). The model's level lies 12.9 mV below, and trimmed to the transistors' target of 1.2253 V it gives 31 to 40 ppm/C (`make trim-design` at commit 0a2070f, whose table equals the one above), so the target is set from the transistors. The difference came from the fixed n of the followers and their other terms, which the model bench below fits at each corner.
 
 The range at the core is ±28.8 mV at every corner, above the 24 mV that a part at the spread limit (1.5 % at 3 sigma) needs with half the corner spread, and the step of 0.48 mV costs at most 0.24 mV, well under 1 ppm/C, after the trim.
 
@@ -181,33 +181,33 @@ armgap/trim_model_bench.py is the command bench model of signoff/armgap_trim.tom
 - n and Vf of the followers are fitted to Ic at the 13 temperatures.
 - The whole macro is trimmed at 27 C from codes 0 and 127, confirmed against the neighbouring code, swept every 15 C from 20 C up and down, and held to a transient wake within 0.5 mV. The model is compared with it at the transistors' code, and also trimmed on its own.
 
-The model row (2 mV from -40 to 125 C) is met at every corner. The table gives `signoff sim signoff/armgap_trim.toml model` at the five corners on the tree of commit e0cf7e4.
+The model row (2 mV from -40 to 125 C) is met at every corner. The table gives the model bench in the run of benches/crossings/armgap_trim_crossings.toml of `make crossings` at commit 0a2070f, at the five locked corners.
 
 | Figure | tt | ss_cold | ff_hot | ff_hot_low | ff_cold_highr |
 |---|---|---|---|---|---|
-| Model against transistors, largest | 0.60 mV | 0.46 mV | 0.73 mV | 0.54 mV | 0.72 mV |
-| Code, transistors | 60 | 60 | 58 | 57 | 59 |
-| Code, model | 61 | 61 | 60 | 58 | 60 |
-| Trimmed tempco, transistors | 5.0 ppm/C | 8.8 ppm/C | 4.4 ppm/C | 6.5 ppm/C | 7.4 ppm/C |
-| Trimmed tempco, model at that code | 6.9 ppm/C | 11.2 ppm/C | 5.3 ppm/C | 8.3 ppm/C | 9.1 ppm/C |
-| Trimmed tempco, model at its own code | 5.8 ppm/C | 10.1 ppm/C | 3.3 ppm/C | 7.2 ppm/C | 8.0 ppm/C |
-| Ic fitted within | 1.0 % | 0.8 % | 1.2 % | 1.1 % | 1.1 % |
-| n and Vf of the followers | 0.94, -5.9 mV | 0.95, -6.3 mV | 0.93, -5.7 mV | 0.93, -6.2 mV | 0.88, -5.5 mV |
+| Model against transistors, largest | 0.58 mV | 0.44 mV | 0.73 mV | 0.56 mV | 0.74 mV |
+| Code, transistors | 67 | 67 | 65 | 65 | 66 |
+| Code, model | 68 | 68 | 67 | 66 | 67 |
+| Trimmed tempco, transistors | 3.2 ppm/C | 4.3 ppm/C | 4.2 ppm/C | 2.4 ppm/C | 3.7 ppm/C |
+| Trimmed tempco, model at that code | 3.5 ppm/C | 6.7 ppm/C | 3.9 ppm/C | 3.2 ppm/C | 4.9 ppm/C |
+| Trimmed tempco, model at its own code | 4.0 ppm/C | 5.8 ppm/C | 5.2 ppm/C | 3.6 ppm/C | 3.9 ppm/C |
+| Ic fitted within | 1.0 % | 0.8 % | 1.3 % | 1.2 % | 1.3 % |
+| n and Vf of the followers | 0.91, -7.1 mV | 0.92, -7.6 mV | 0.89, -6.9 mV | 0.89, -7.1 mV | 0.85, -6.8 mV |
 
-The transistors' tempco figures here are those of 12 temperatures, as the trim bench takes them in CI, and lie within 0.3 ppm/C of its sweep every 5 C on the extracted macro (doc/datasheet.md). The model lies 0.4 to 0.7 mV below the transistors at 27 C, so its own code is one or two above theirs, and its trimmed tempco runs 1 to 2.4 ppm/C above theirs at their code. The difference is a small slope that the model's branch carries and the transistors do not, within the 0.8 to 1.2 % of the fit of Ic. A fitted n under 1 is not the n of a device. A diode of MN2 alone gives 1.73 at its current, because the followers sit between weak and moderate inversion, and the model with that n missed Ic by 6 % and the transistors by 4.3 mV (doc/failures.md). n and Vf therefore stand as the branch's own terms.
+The transistors' tempco figures here are those of 12 temperatures, as the trim bench takes them in CI, and lie within 0.1 ppm/C of its sweep every 5 C on the extracted macro (doc/datasheet.md). The model lies 0.4 to 0.7 mV below the transistors at 27 C, so its own code is one or two above theirs, and its trimmed tempco at their code lies up to 2.4 ppm/C above theirs (0.2 ppm/C below at ff_hot). The difference is a small slope that the model's branch carries and the transistors do not, within the 0.8 to 1.3 % of the fit of Ic. A fitted n under 1 is not the n of a device. A diode of MN2 alone gives 1.73 at its current, because the followers sit between weak and moderate inversion, and the model with that n missed Ic by 6 % and the transistors by 4.3 mV (doc/failures.md). n and Vf therefore stand as the branch's own terms.
 
 ### Offset budget of the trim
 
 A trim at 27 C moves the PTAT term, so it removes an error that grows as PTAT (the saturation current of the pnps, the ratio of R4 to R3) together with its tempco. A flat error e is removed at 27 C only, and leaves a slope of e/T0, which is e/(T0·VREF) of tempco. The threshold error of a mirror main moves its leg by gm/ID·ΔVth, and VT·gm/ID of a main at its own current rises only 12 % from 27 to 125 C (gm/ID 17.85 to 15.13, from the one-device run of the design review), against 33 % for PTAT, so 62 % of the mirror's error is flat. The offsets of the sense pair and of the buffer are flat. The sigma of each of these three groups is that of `make spread-groups` (doc/core.md), scaled by the square root of the gate area to the present sizes.
 
-The branch of bg_curv adds a group of its own. The model bench runs 24 copies of bg_curv with the kit's mismatch on, each at the mirror's supply and gate and with VRT held as the legs bench found them, at 27 and at 125 C. An error in Ic leaves R4 below VRT, so it moves VREF by G·dVRT/dIc. Each copy's error at 125 C is 0.83 of its error at 27 C, so the error falls with temperature where PTAT rises, and a trim at 27 C leaves 1.5 times the slope of a flat error.
+The branch of bg_curv adds a group of its own. The model bench runs 24 copies of bg_curv with the kit's mismatch on, each at the mirror's supply, gate and sink bias and with VRT held as the legs bench found them, at 27 and at 125 C. An error in Ic leaves R4 below VRT, so it moves VREF by G·dVRT/dIc. Each copy's error at 125 C is 0.88 of its error at 27 C, so the error falls with temperature where PTAT rises, and a trim at 27 C leaves 1.4 times the slope of a flat error.
 
 | Group | sigma of VREF | Flat share | Trimmed tempco per sigma |
 |---|---|---|---|
 | Mirror legs | 3.43 mV (armgap) | 62 % | 5.8 ppm/C |
 | Sense pair | 2.23 mV (armgap) | 100 % | 6.1 ppm/C |
-| Buffer | 0.83 mV (armgap) | 100 % | 2.3 ppm/C |
-| Curvature branch | 0.82 mV (model bench, tt) | 151 % | 3.4 ppm/C |
-| Root sum of squares | | | 9.3 ppm/C |
+| Buffer | 0.83 mV (armgap) | 100 % | 2.2 ppm/C |
+| Curvature branch | 1.06 mV (model bench, tt) | 138 % | 4.0 ppm/C |
+| Root sum of squares | | | 9.5 ppm/C |
 
-The model bench draws 30 sets of these offsets with a fixed seed, adds each group's slope to the model's own trimmed curve at the corner, and takes the box tempco of each. At tt the draws give 8.2 ppm/C on average with a sigma of 6.3 ppm/C and a worst of 32.8 ppm/C. The 30 samples of the trim bench on the extracted macro (`make datasheet-trim` at commit e0cf7e4) show 15.1 ppm/C on average with a sigma of 10.2 ppm/C and a worst of 41.4 ppm/C. The model thus gives about two thirds of the spread. Its three groups of armgap are scaled from armgap's spread groups and not measured on the variant, and a draw adds only a straight slope to the model's curve. We have not split the samples by group, so which of the two leaves the difference is open.
+The model bench draws 30 sets of these offsets with a fixed seed, adds each group's slope to the model's own trimmed curve at the corner, and takes the box tempco of each. At tt the draws give 7.9 ppm/C on average with a sigma of 5.0 ppm/C and a worst of 27.4 ppm/C. The 30 samples of the trim bench on the extracted macro (`make datasheet-trim` at commit 0a2070f) show 12.1 ppm/C on average with a sigma of 7.3 ppm/C and a worst of 25.6 ppm/C. The model thus gives about two thirds of the spread. Its three groups of armgap are scaled from armgap's spread groups and not measured on the variant, and a draw adds only a straight slope to the model's curve. We have not split the samples by group, so which of the two leaves the difference is open.

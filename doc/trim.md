@@ -20,18 +20,20 @@ The variant reuses bg_mirror, bg_sense, bg_amp, bg_startup, bg_buffer and bg_pdc
 |---|---|---|
 | bg_core_trim | VA VB VR VRT E3 VSS | bg_core with R3 of six segments and R4 split at VRT, from the core's generator and unit segment |
 | bg_trim | VDD VSS VR VRT TRIM0 to TRIM6 VT | 128 unit segments from VRT to VR, a binary tree of 254 pfet switches, seven inverters of L 1 |
-| bg_curv | VM VSS PG VRT PDI | QP at I1/16 and Ic, QC at four copies of VbeP/RX, the followers MNp, MN1, MNc and MN2, RX and RC |
+| bg_curv | VM VSS PG NB VRT PDI | QP at I1/16 and Ic, QC at four cascoded copies of VbeP/RX, the followers MNp, MN1, MNc and MN2, RX and RC, and the cascodes' bias from NB |
 | bg_divider | VREF FB VSS | one upper and fourteen lower units of 200 kohm, and 1 pF of MIM across the upper arm |
 
 armgap_trim is `.subckt armgap_trim VDD VSS PD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 VREF` in spice/armgap_trim.spice, and spice/armgap_trim_open.spice opens the core loop at PG and the buffer loop between FB and INN for the loop benches. TRIM0 is the least significant bit, and code k reaches tap k, counted from VRT.
 
 ## Core and current budget
 
-Once the curvature is cancelled, the core's zero-tempco level falls toward VG0, and the taps sit near 1.12 to 1.15 V, under the output window, so the buffer closes through a fixed gain of 15/14. R3 has six segments in place of five, so I1 is 3.23 uA at tt and every leg of the mirror, the buffer's bias included, gives back a sixth of its current. That pays for bg_curv (about 4 uA, most of it the copies into QC) and the divider (0.4 uA), and the supply current at tt is 35.7 uA against 37.8 uA for armgap. armgap itself is unchanged.
+Once the curvature is cancelled, the core's zero-tempco level falls toward VG0, and the taps sit near 1.12 to 1.15 V, under the output window, so the buffer closes through a fixed gain of 15/14. R3 has six segments in place of five, so I1 is 3.23 uA at tt and every leg of the mirror, the buffer's bias included, gives back a sixth of its current. That pays for bg_curv (about 4 uA, most of it the copies into QC) and the divider (0.4 uA), and the supply current at tt is 35.8 uA against 37.8 uA for armgap. armgap itself is unchanged.
 
 ## Curvature branch
 
-QP carries I1/16 and the branch current Ic. MN1 copies VbeP onto RX, and four pfet copies of that CTAT current bias QC at about 16 times the density of QP. MN2 copies VbeC onto the far end of RC, whose near end is EP, and sinks Ic = (VbeC - VbeP)/RC from VRT. The difference of a Vbe at a rising current and one at a falling current carries a term in VT ln(T/T0), and its share that Ic takes out of the lower section of R4 cancels the curvature of Vbe3. The branch starts with the core, because every current in it is a copy of PG, has no stable state of its own, and is off in power-down, when PDI pulls DP and DC to VSS. It has no pin, because switching it would move the slope by about 345 uV/K, which no code takes back.
+QP carries I1/16 and the branch current Ic. MN1 copies VbeP onto RX, and four pfet copies of that CTAT current bias QC at about 16 times the density of QP. MN2 copies VbeC onto the far end of RC, whose near end is EP, and sinks Ic = (VbeC - VbeP)/RC from VRT. The difference of a Vbe at a rising current and one at a falling current carries a term in VT ln(T/T0), and its share that Ic takes out of the lower section of R4 cancels the curvature of Vbe3. The branch starts with the core, because every current in it is a copy of PG or of NB, has no stable state of its own, and is off in power-down, when PDI pulls DP and DC to VSS. It has no pin, because switching it would move the slope by about 345 uV/K, which no code takes back.
+
+Each copy has a cascode, whose gate PC is a diode (XMPB) on a 0.25 uA sink from NB, as bg_mirror makes its own PC. The copies' drains therefore sit at a fixed depth below VM (0.17 V at ss, low R and C, cold), so neither their current nor Ic follows the supply. XMP1 and its copies are W/L 4, so that DX sits at least 0.13 V above SX and MN1 stays saturated at that corner. XMP1 keeps its drain on its gate with no cascode, because the lvt diode needs only 0.15 V at ff_hot_low, too little to keep a cascode saturated. When cold the copies therefore have less drain-source voltage than XMP1, and the copy ratio lies a few percent under one.
 
 The followers are in weak inversion, and each pair carries currents of opposite tempco, so their offsets carry about as much temperature dependence as VbeC - VbeP itself. A first branch with QC at three times the density of QP corrected only half the curvature, and the model now carries the followers (doc/model.md, doc/failures.md).
 
@@ -41,11 +43,11 @@ The tap string is 128 unit segments in parallel with the seven segments of the t
 
 The trim bench (armgap/trim_bench.py, a command bench of signoff/armgap_trim.toml) computes the code at each corner and for each of 30 mismatch samples at tt. Its steps are:
 
-- an operating point at 27 C at codes 0 and 127, and the code nearest the target of 1.2210 V on the line between them, which fails when the target lies outside
+- an operating point at 27 C at codes 0 and 127, and the code nearest the target of 1.2253 V on the line between them, which fails when the target lies outside
 - one more run at that code and at its neighbour on the side of the target, which keeps the nearer of the two
 - DC sweeps from 20 C up and down every 15 C (12 temperatures) in CI, and from 25 C every 5 C in `make trim-codes` and `make datasheet-trim`, each held to a transient wake at the corner's temperature within 1 mV
 
-We set the target from the trim bench's sweeps at the five corners on the previous netlist, as the output at which the worst corner's trimmed tempco is least. The model places the zero-tempco output 8.6 mV lower (doc/model.md).
+We set the target on the drawn blocks (`make crossings` at commit 0a2070f), as the output at which the worst corner's trimmed tempco is least. At each corner the output at another code lies on the line, in code, between the trim bench's sweep at its own code and the tempco bench's sweep at code 64. The target of 1.2253 V leaves 4.34 ppm/C at ss_cold, the worst corner. The model places the zero-tempco output 12.9 mV lower (doc/model.md).
 
 ## Layout
 
@@ -55,10 +57,12 @@ Each new block is drawn with the matching it needs, and has a configuration of i
 |---|---|---|---|
 | bg_core_trim | 240.93 by 72.71 um | the pnp array of bg_core (Q1 and Q3 in the middle column among the eight Q2 units, a ring of dummies), and one row of 67 unit segments with R3 and the top section of R4 spread through the rest of R4, each centred on the row's middle, two dummies at each end and a guard ring | armgap_core_trim, tempco |
 | bg_trim | 444.93 by 74.97 um | the 128 segments of the tap string in one row at the core's pitch, two dummies at each end and a guard ring, each tap dropping straight to its leaf switch, and the seven rows of the tree below in one n-well on VDD | armgap_taps, vref_all |
-| bg_curv | 186.71 by 62.27 um | QP and QC side by side in a 4 by 3 array of dummies, the mirror copies as equal fingers in one strip (2A 2B 1 2C 2D, dummies at the ends), XMPP as six fingers in the same well, MNp beside MN1, each follower in its own deep n-well pocket, and RX and RC folded into series segments with dummies | armgap_curv, tempco |
+| bg_curv | 196.61 by 69.75 um | QP and QC side by side in a 4 by 3 array of dummies, the mirror copies as equal fingers in one strip (2A 2B 1 2C 2D, dummies at the ends), XMPP as six fingers and the cascodes and XMPB in the same well, MNp beside MN1, each follower in its own deep n-well pocket, XMNB beside the power-down switches, and RX and RC folded into series segments with dummies | armgap_curv, tempco |
 | bg_divider | 95.62 by 55.86 um | both arms from one unit (each unit five pieces of 43 um), the upper arm in the middle of the row, two dummies at each end, a guard ring, and the MIM beside the row | armgap_divider, vref_typ |
 
 The macro puts bg_mirror, bg_buffer, bg_startup, bg_pdctl and bg_trim in its upper row and bg_sense, bg_core_trim, bg_amp, bg_curv and bg_divider in its lower one, on either side of the channel of met4 trunks that armgap uses, from the same script (layout/armgap.py) and table of nets. TRIM0 to TRIM6 are pins at the left edge beside PD. E3 of the core has no trunk, because no other block takes it. signoff/armgap_trim_macro.toml judges DRC, LVS, the capacitance-only extraction and the LEF of the macro, and vref_all on the extracted macro.
+
+The four cascodes of bg_curv share both their source and drain nets, so their eight fingers make one device with no dummies, because their mismatch moves only the copies' drain voltage.
 
 Not drawn: no metal fill or density structures, which signoff judges only on cells marked as finished tiles; no antenna diodes, because Magic's check of the macro finds no violation with the blocks that take TRIM0 to TRIM6 and PD next to the pins; and no ring around the pnp arrays beyond their merged collector rings and the VSS sheet, as in bg_core. The empty corners that the rows of unequal width leave beside the channel are not filled.
 
@@ -66,21 +70,22 @@ The layout fault of the variant, tests/faults/crossed_taps.patch, crosses taps 4
 
 ## Results
 
-Every figure here comes from `signoff run signoff/armgap_trim.toml` in `make test`, in the clean-clone run of .ci/run at commit f9e1f24 (README.md gives every row), with every block drawn and extracted. The datasheet gives the same benches on the extraction of the whole macro.
+Every figure here comes from the run of benches/crossings/armgap_trim_crossings.toml in `make crossings` at commit 0a2070f, which judges every row of signoff/armgap_trim.toml at the five locked corners and at ss_cold_lowr, with every block drawn and extracted (README.md gives every row). The datasheet gives the same benches on the extraction of the whole macro.
 
 | Corner | Code | VREF at 27 C | Trimmed tempco | Tempco at code 64 | VREF at codes 0 and 127 | Step |
 |---|---|---|---|---|---|---|
-| tt | 60 | 1.2211 V | 4.98 ppm/C | 3.2 ppm/C | 1.1922, 1.2534 V | 0.482 mV |
-| ss_cold | 60 | 1.2208 V | 8.83 ppm/C | 4.4 ppm/C | 1.1919, 1.2531 V | 0.482 mV |
-| ff_hot | 58 | 1.2208 V | 4.36 ppm/C | 7.0 ppm/C | 1.1929, 1.2541 V | 0.482 mV |
-| ff_hot_low | 57 | 1.2209 V | 6.55 ppm/C | 4.6 ppm/C | 1.1934, 1.2546 V | 0.482 mV |
-| ff_cold_highr | 59 | 1.2210 V | 7.38 ppm/C | 3.0 ppm/C | 1.1926, 1.2537 V | 0.481 mV |
+| tt | 67 | 1.2255 V | 3.23 ppm/C | 3.7 ppm/C | 1.1932, 1.2544 V | 0.482 mV |
+| ss_cold | 67 | 1.2252 V | 4.34 ppm/C | 7.6 ppm/C | 1.1929, 1.2542 V | 0.482 mV |
+| ff_hot | 65 | 1.2252 V | 4.17 ppm/C | 2.9 ppm/C | 1.1938, 1.2550 V | 0.482 mV |
+| ff_hot_low | 65 | 1.2253 V | 2.35 ppm/C | 2.5 ppm/C | 1.1940, 1.2552 V | 0.482 mV |
+| ff_cold_highr | 66 | 1.2255 V | 3.65 ppm/C | 5.4 ppm/C | 1.1937, 1.2548 V | 0.481 mV |
+| ss_cold_lowr | 67 | 1.2253 V | 4.02 ppm/C | 2.8 ppm/C | 1.1930, 1.2542 V | 0.482 mV |
 
-The trimmed tempco is under 5 ppm/C at tt and ff_hot and above it at three corners. The target of 1.2210 V was set on the schematics of the new blocks, where the trimmed tempco was 3.1 to 5.9 ppm/C. With the blocks drawn, the output at code 64 (1.2230 V) holds 3.0 to 4.6 ppm/C at four corners, so the zero-tempco output has moved up by about 2 mV, and the trim at 27 C now leaves a slope. At ss_cold the trimmed output falls by 1.8 mV from -40 to 100 C, against 1.2 mV on the schematics. The code lands within 0.33 steps of the target everywhere, and the end codes span about ±30 mV about it.
+The trimmed tempco is under 5 ppm/C at every corner, the crossing included. The code lands within 0.37 steps of the target everywhere, and the end codes span about 32 mV below it and 29 mV above it.
 
-At the middle code, untrimmed, the spread of the 30 samples is 0.487 % sigma/mean, close to the 0.5 % limit (0.416 % on the schematics, with other draws for the new instances), and 200 samples of `make spread-long` at commit 5c2fa07 give 0.435 %. The tempco at the middle code is 3.0 to 7.0 ppm/C. Each sample trimmed to its own code (codes 28 to 82) shows a trimmed tempco of 15.1 ppm/C on average, with a sigma of 9.5 ppm/C and a worst sample of 36.6 ppm/C. The model's offset budget expects 9.3 ppm/C per sigma of slope, and its draws 8.2 ppm/C on average (doc/model.md). Every sample stays inside the 60 ppm/C of the specification, and every sample lands within half a step of the target.
+At the middle code, untrimmed, the spread of the 30 samples is 0.414 % sigma/mean, against the 0.5 % limit, and 200 samples of the armgap_trim run of `make spread-long` at commit 0a2070f give 0.410 % (sigma 5.0 mV). The tempco at the middle code is 2.5 to 7.6 ppm/C. Each sample trimmed to its own code (codes 43 to 84) shows a trimmed tempco of 12.7 ppm/C on average, with a sigma of 8.1 ppm/C and a worst sample of 32.4 ppm/C. The model's offset budget expects 9.5 ppm/C per sigma of slope, and its draws 7.9 ppm/C on average (doc/model.md). Every sample stays inside the 60 ppm/C of the specification, and every sample lands within half a step of the target.
 
-The supply current at tt is 35.6 uA, and the power-down current at most 10.0 nA (ff_hot). The wake settles within 12.8 us at ff_cold_highr and the ramp within 16.9 us at ss_cold. Rejection at 10 kHz is lowest at ss_cold (41.8 dB), where bg_curv and the wells of the tree carry the supply onto the taps, and the stretch row at DC is missed there (43.2 dB).
+The supply current at tt is 35.8 uA, and the power-down current at most 10.0 nA (ff_hot). The wake settles within 13.0 us at ff_cold_highr and the ramp within 16.9 us at ff_cold_highr. Rejection at 10 kHz is lowest at ss with low R and C, cold (45.4 dB at ss_cold_lowr, 45.6 dB at ss_cold), where bg_curv and the wells of the tree carry the supply onto the taps, and the stretch row at DC is missed there (46.6 and 48.9 dB).
 
 The end codes are judged at tt, ss_cold and ff_hot_low in CI, and `make trim-codes` runs them at every corner. The circuit fault of the variant, MN2 with its gate on the PTAT diode, planted in the schematic and in layout/bg_curv.py, fails the tempco row, and the layout fault, two taps crossed in layout/bg_trim.py, fails LVS of signoff/armgap_taps.toml.
 
