@@ -67,7 +67,7 @@ armgap_trim is the second macro, a trimmed and curvature-corrected variant of ar
                 bg_buffer OUT ── VREF ── bg_divider, gain 15/14 ──► FB ──► INN
 ```
 
-The figures below come from the run of benches/crossings/armgap_trim_crossings.toml in `make crossings` at commit 0a2070f, which judges every row of signoff/armgap_trim.toml, the configuration that `make test` runs, at the five locked corners and at the crossing ss_cold_lowr (ss, 1.62 V, -40 C, low R and C), with every block drawn and extracted. Every row of the specification is judged at the middle code (64). The worst locked corner is named, and the crossing has a column of its own.
+The figures below come from the run of benches/crossings/armgap_trim_crossings.toml in `make crossings` at commit 0a2070f, which judges every row of signoff/armgap_trim.toml, the configuration that `make test` runs, at the five locked corners and at the crossing ss_cold_lowr (ss, 1.62 V, -40 C, low R and C), with every block drawn and extracted. Every row of the specification is judged at the middle code (64). The worst locked corner is named, and the crossing has a column of its own. The clean-clone run of .ci/run at commit 425c21c, whose `make test` runs signoff/armgap_trim.toml, gives the same figure for every row at every locked corner, and every configuration of both macros ends SIGNOFF PASS in it, in 21.7 minutes.
 
 | Row | Limit | Worst figure | Corner | At ss_cold_lowr | Status |
 |---|---|---|---|---|---|

@@ -91,23 +91,23 @@ The end codes are judged at tt, ss_cold and ff_hot_low in CI, and `make trim-cod
 
 ## Run time
 
-Every configuration of both macros runs in full in CI. The clean-clone run of .ci/run at commit f9e1f24 took 33.6 minutes on this machine (setup 59 s, pytest 44 s, sign-off of every configuration 1911 s), over the 30 minutes that CI is allowed, and every configuration ended SIGNOFF PASS. Its processes used 229 CPU minutes. The table gives the CPU minutes of that run by configuration and bench, from `make run-time`, which the CI log prints. Each run is one ngspice process on one thread, timed from its first file to its last, so runs that share the machine read longer than they would alone, and the eleven processes at the start shared eight cores.
+Every configuration of both macros runs in full in CI. The clean-clone run of .ci/run at commit 425c21c took 21.7 minutes (setup and tables 48 s, pytest 36 s, sign-off of every configuration 1216 s), and every configuration ended SIGNOFF PASS. Its processes used 179 CPU minutes. The table gives the CPU minutes of that run by configuration and bench, from `make run-time`, which the CI log prints, beside those of the run at commit f9e1f24, which took 33.6 minutes on the same schedule. Each run is one ngspice process on one thread, timed from its first file to its last, so runs that share the machine read longer than they would alone, and the eleven processes at the start shared eight cores. armgap, whose benches did not change between the two, used a third less CPU in the later run, so most of the difference comes from the machine that ran it, not from the design.
 
-| Configuration | Bench | Runs | CPU minutes |
-|---|---|---|---|
-| armgap | faults | 10 | 22.2 |
-| armgap | wake | 35 | 15.0 |
-| armgap | model | 5 | 8.3 |
-| armgap | tempco | 5 | 4.9 |
-| armgap | all | 92 | 56.3 |
-| armgap_trim | trim | 35 | 86.2 |
-| armgap_trim | model | 5 | 25.9 |
-| armgap_trim | wake | 41 | 22.5 |
-| armgap_trim | tempco | 5 | 13.6 |
-| armgap_trim | faults | 5 | 9.3 |
-| armgap_trim | all | 132 | 180.8 |
-| armgap_trim_macro | all | 7 | 4.4 |
-| armgap_core_trim, armgap_curv, armgap_taps, armgap_divider | all | 28 | 13.3 |
-| every configuration | all | | 276.7 |
+| Configuration | Bench | Runs | CPU minutes at 425c21c | CPU minutes at f9e1f24 |
+|---|---|---|---|---|
+| armgap | faults | 10 | 14.6 | 22.2 |
+| armgap | wake | 35 | 9.3 | 15.0 |
+| armgap | model | 5 | 7.4 | 8.3 |
+| armgap | tempco | 5 | 2.9 | 4.9 |
+| armgap | all | 92 | 38.3 | 56.3 |
+| armgap_trim | trim | 35 | 57.0 | 86.2 |
+| armgap_trim | model | 5 | 15.6 | 25.9 |
+| armgap_trim | wake | 41 | 13.7 | 22.5 |
+| armgap_trim | tempco | 5 | 7.8 | 13.6 |
+| armgap_trim | faults | 5 | 5.5 | 9.3 |
+| armgap_trim | all | 132 | 114.1 | 180.8 |
+| armgap_trim_macro | all | 7 | 3.3 | 4.4 |
+| armgap_core_trim, armgap_curv, armgap_taps, armgap_divider | all | 28 | 7.9 | 13.3 |
+| every configuration | all | | 179.2 | 276.7 |
 
-The trimmed variant ends last, after about 31 minutes on six processes, and a third of all the CPU time goes into its trim bench, where most operating points of the 35 runs need gmin stepping at the reltol of 1e-5 that the sweeps keep. Three runs were recorded (doc/failures.md): 40 minutes with armgap's benches as DC sweeps, which also lost a fault, 39 minutes with them as transients again with a longer largest step, and 33.6 minutes with the trim bench sweeping every 15 C at the corners, the variant's wake stepping up to 40 ns and the variant on six processes. A fourth, on eight processes in three streams, took 37.3 minutes, because the variant then had five (doc/failures.md). signoff/pending carries the run time with these figures. The next steps are one ngspice process a trim run in place of three, and operating points that converge without gmin stepping.
+The trimmed variant ends last, and a third of all the CPU time goes into its trim bench, where most operating points of the 35 runs need gmin stepping at the reltol of 1e-5 that the sweeps keep. Three runs were recorded (doc/failures.md): 40 minutes with armgap's benches as DC sweeps, which also lost a fault, 39 minutes with them as transients again with a longer largest step, and 33.6 minutes with the trim bench sweeping every 15 C at the corners, the variant's wake stepping up to 40 ns and the variant on six processes. A fourth, on eight processes in three streams, took 37.3 minutes, because the variant then had five (doc/failures.md). signoff/pending carries the run time with these figures, because the schedule that took 33.6 minutes is unchanged. The next steps are one ngspice process a trim run in place of three, and operating points that converge without gmin stepping.
