@@ -291,11 +291,11 @@ The first clean-clone run with the drawn variant took 40 minutes. Its configurat
 
 ## Rejection of armgap_trim at ss with low R and C
 
-armgap_trim was judged only at the locked corners, which pair ss with high R and C. At the crossing ss_cold_lowr (ss, 1.62 V, -40 C, low R and C) the extracted blocks gave 39.29 dB of rejection at 10 kHz and 39.66 dB at DC against the 40 dB row (`signoff sim benches/crossings/armgap_trim_crossings.toml psrr` at commit ab28652). The lower RX puts IX at 1.0 uA there, the diode XMP1 at W/L 2 then needed 0.80 V, and DX sat only 85 mV above SX, at the edge of saturation of MN1. The drains of the copies sat on DC, 0.28 V below VM. Through both, IX, the copies' current and so Ic followed VM. On a copy of the deck with bg_curv as a schematic (39.40 dB), an ideal level shift that held the copies' drain voltage gave 43.1 dB, one that held MN1's gave 44.1 dB, and both together 50.5 dB (55.1 dB at DC), while holding XMPP's supply and gate at their operating point moved it by 0.1 dB. The fix is W/L 4 for XMP1 and its copies (w 24, l 6, about the old gate area), which leaves DX 0.13 V above SX, and a cascode on each copy (w 16, l 1) whose gate PC is a diode on a 0.25 uA sink from NB, as bg_mirror makes its own PC. The crossing then gave 45.4 dB and ss_cold 45.6 dB (`make crossings` at commit 0a2070f). Two other forms were dropped on the schematic. Mains of w 32 and l 8, twice the gate area, raised the wake peak at ff_cold_highr from 8 to 13 %, because DX charges more slowly. A cascode on XMP1 as well, which would match the copies' drain voltage, went into triode at ff_hot_low, where the lvt diode needs only 0.15 V.
+armgap_trim was judged only at the locked corners, which pair ss with high R and C. At the crossing ss_cold_lowr (ss, 1.62 V, -40 C, low R and C) the extracted blocks gave 39.29 dB of rejection at 10 kHz and 39.66 dB at DC against the 40 dB row (`signoff sim benches/crossings/armgap_trim_crossings.toml psrr` at commit ab28652). The lower RX puts IX at 1.0 uA there, the diode XMP1 at W/L 2 then needed 0.80 V, and DX sat only 85 mV above SX, at the edge of saturation of MN1. The drains of the copies sat on DC, 0.28 V below VM. Through both, IX, the copies' current and so Ic followed VM. On a copy of the deck with bg_curv as a schematic (39.40 dB), an ideal level shift that held the copies' drain voltage gave 43.1 dB, one that held MN1's gave 44.1 dB, and both together 50.5 dB (55.1 dB at DC), while holding XMPP's supply and gate at their operating point moved it by 0.1 dB. The fix is W/L 4 for XMP1 and its copies (w 24, l 6, about the old gate area), which leaves DX 0.136 V above SX on the extracted blocks, and a cascode on each copy (w 16, l 1) whose gate PC is a diode on a 0.25 uA sink from NB, as bg_mirror makes its own PC. The crossing then gave 45.4 dB and ss_cold 45.6 dB (`make crossings` at commit 0a2070f). Two other forms were dropped on the schematic. Mains of w 32 and l 8, twice the gate area, raised the wake peak at ff_cold_highr from 8 to 13 %, because DX charges more slowly. A cascode on XMP1 as well, which would match the copies' drain voltage, went into triode at ff_hot_low, where the lvt diode needs only 0.15 V.
 
 ## Zero-tempco output after the cascodes
 
-XMP1 keeps its drain on its gate, so the copies now sit at 0.17 to 0.36 V from source to drain where XMP1 sits at 0.25 to 0.75 V, and the copy ratio lies a few percent under one when cold. The branch current fell, and the zero-tempco output of the drawn blocks at 27 C rose by about 2 mV, to about 4 mV above the target of 1.2210 V that had been set on the schematics. At that target the trimmed tempco became 8.9 to 14.7 ppm/C at the five corners, while the best code of each corner still left 2.3 to 4.3 ppm/C. The target was set again on the drawn blocks, to 1.2253 V, and the trimmed tempco is now 2.35 to 4.34 ppm/C (doc/trim.md).
+XMP1 keeps its drain on its gate, so the copies now sit at 0.16 to 0.36 V from source to drain where XMP1 sits at 0.25 to 0.75 V (operating points of a copy of the psrr deck on the extracted blocks of `make crossings` at commit 0a2070f, at ss_cold, ss_cold_lowr, tt and ff_hot_low), and the copy ratio on the schematic lies a few percent under one when cold. The branch current fell, and the zero-tempco output of the drawn blocks at 27 C rose by about 2 mV, to about 4 mV above the target of 1.2210 V that had been set on the schematics. At that target the trimmed tempco became 8.9 to 14.7 ppm/C at the five corners (`signoff sim` of the trim bench on the drawn blocks before the target changed), while the best code of each corner still left 2.3 to 4.3 ppm/C. The target was set again on the drawn blocks, to 1.2253 V, and the trimmed tempco is now 2.35 to 4.34 ppm/C (doc/trim.md).
 
 ## Datasheet runs of armgap_trim
 

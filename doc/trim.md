@@ -33,7 +33,7 @@ Once the curvature is cancelled, the core's zero-tempco level falls toward VG0, 
 
 QP carries I1/16 and the branch current Ic. MN1 copies VbeP onto RX, and four pfet copies of that CTAT current bias QC at about 16 times the density of QP. MN2 copies VbeC onto the far end of RC, whose near end is EP, and sinks Ic = (VbeC - VbeP)/RC from VRT. The difference of a Vbe at a rising current and one at a falling current carries a term in VT ln(T/T0), and its share that Ic takes out of the lower section of R4 cancels the curvature of Vbe3. The branch starts with the core, because every current in it is a copy of PG or of NB, has no stable state of its own, and is off in power-down, when PDI pulls DP and DC to VSS. It has no pin, because switching it would move the slope by about 345 uV/K, which no code takes back.
 
-Each copy has a cascode, whose gate PC is a diode (XMPB) on a 0.25 uA sink from NB, as bg_mirror makes its own PC. The copies' drains therefore sit at a fixed depth below VM (0.17 V at ss, low R and C, cold), so neither their current nor Ic follows the supply. XMP1 and its copies are W/L 4, so that DX sits at least 0.13 V above SX and MN1 stays saturated at that corner. XMP1 keeps its drain on its gate with no cascode, because the lvt diode needs only 0.15 V at ff_hot_low, too little to keep a cascode saturated. When cold the copies therefore have less drain-source voltage than XMP1, and the copy ratio lies a few percent under one.
+Each copy has a cascode, whose gate PC is a diode (XMPB) on a 0.25 uA sink from NB, as bg_mirror makes its own PC. The copies' drains therefore sit at a fixed depth below VM, so neither their current nor Ic follows the supply. XMP1 and its copies are W/L 4, so that MN1 stays saturated at ss with low R and C, cold. There DX sits 0.136 V above SX, the copies have 0.171 V and their cascodes 0.103 V from source to drain (operating points of a copy of the psrr deck on the extracted blocks of `make crossings` at commit 0a2070f). XMP1 keeps its drain on its gate with no cascode, because the lvt diode needs only 0.15 V at ff_hot_low, too little to keep a cascode saturated. When cold the copies therefore have less drain-source voltage than XMP1, and the copy ratio lies a few percent under one.
 
 The followers are in weak inversion, and each pair carries currents of opposite tempco, so their offsets carry about as much temperature dependence as VbeC - VbeP itself. A first branch with QC at three times the density of QP corrected only half the curvature, and the model now carries the followers (doc/model.md, doc/failures.md).
 
